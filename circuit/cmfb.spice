@@ -5,15 +5,15 @@
 * which holds vcmfb at tail - (tail_ref - vcmb), so the injectors sit at
 * their nominal current when the virtual-ground CM equals the replica's gates.
 
-.subckt cmfb vdd vss tail vcmfb vcmb vbp vbnc ph1 ph1b ph2 ph2b tail_ref
+.subckt cmfb vdd vss tail vcmfb vcmb vbp ph1 ph1b ph2 ph2b tail_ref
 
 * ------------------------------------------------------------------------------
 * Replica pair at 1/20
 * ------------------------------------------------------------------------------
-XMr0  tail_ref vbp vdd      vdd sg13_lv_pmos w=8u  l=1u   ng=1   $ 15 uA, 1/20 of the main tail
+XMr0  tail_ref vbp vdd      vdd sg13_lv_pmos w=5.7u l=1u   ng=1   $ 15 uA, 1/20 of the main tail
 XMrp  fr       vss tail_ref vdd sg13_lv_pmos w=8u  l=0.3u ng=1   $ 1/20 of the pair, gates at ground
 XMrn  fr       vss tail_ref vdd sg13_lv_pmos w=8u  l=0.3u ng=1
-XMrc  vdd      vbnc fr      vss sg13_lv_nmos w=3u  l=0.5u ng=1   $ cascode at main density, so fr tracks the fold nodes
+XMrd  fr       fr   vss      vss sg13_lv_nmos w=10u l=1u ng=1   $ diode holds the replica drains near the 0.3 V fold level
 
 * ------------------------------------------------------------------------------
 * Switched capacitors
@@ -24,14 +24,19 @@ XCs   st    sb    cap_cmim w=25.8u l=25.8u                       $ Cs = Ccm, so 
 * ------------------------------------------------------------------------------
 * Switches
 * ------------------------------------------------------------------------------
-* The tail-side switches pass about 0.6 V. Long channels put their
-* threshold near 0.25 V through the reverse short-channel effect, so they
-* keep their overdrive at slow_cold.
-XS1   st    ph1  tail     vss sg13_lv_nmos w=1u   l=1u           $ Cs to tail in ph1
-XS2   st    ph2  tail_ref vss sg13_lv_nmos w=1u   l=1u           $ Cs to tail_ref in ph2
-XS3   sb    ph1  vcmfb    vss sg13_lv_nmos w=0.5u l=0.13u        $ Cs to vcmfb in ph1, near 0.35 V
-XS4   sb    ph2  vcmb     vss sg13_lv_nmos w=0.5u l=0.13u        $ Cs to vcmb in ph2
-XS3d  vcmfb ph1b vcmfb    vss sg13_lv_nmos w=0.25u l=0.13u       $ half-size dummy takes back the charge of XS3
+* Every switch is a transmission gate. NMOS-only switches clip vcmfb near
+* 0.75 V and the tail near 0.9 V, and the CM loop then latched with both
+* outputs at vdd after a start from the rails. The NMOS of the tail-side
+* gates are long, so the reverse short-channel effect puts their threshold
+* near 0.25 V and they keep their overdrive at slow_cold.
+XS1n  st    ph1  tail     vss sg13_lv_nmos w=1u   l=1u           $ Cs to tail in ph1
+XS1p  st    ph1b tail     vdd sg13_lv_pmos w=1u   l=0.3u
+XS2n  st    ph2  tail_ref vss sg13_lv_nmos w=1u   l=1u           $ Cs to tail_ref in ph2
+XS2p  st    ph2b tail_ref vdd sg13_lv_pmos w=1u   l=0.3u
+XS3n  sb    ph1  vcmfb    vss sg13_lv_nmos w=0.5u l=0.13u        $ Cs to vcmfb in ph1
+XS3p  sb    ph1b vcmfb    vdd sg13_lv_pmos w=1u   l=0.13u        $ PMOS twice as wide to cancel the NMOS charge
+XS4n  sb    ph2  vcmb     vss sg13_lv_nmos w=0.5u l=0.13u        $ Cs to vcmb in ph2
+XS4p  sb    ph2b vcmb     vdd sg13_lv_pmos w=1u   l=0.13u
 
 * ------------------------------------------------------------------------------
 * Wire estimates

@@ -3,6 +3,6 @@
 * ==============================================================================
 
 .subckt core vdd vss gp gn outp outn tail tail_ref vcmb vbp vbn vbnc ph1 ph1b ph2 ph2b
-Xota  vdd vss gp gn outp outn tail vcmfb vbp vbn vbnc ota
-Xcmfb vdd vss tail vcmfb vcmb vbp vbnc ph1 ph1b ph2 ph2b tail_ref cmfb
+Xota  vdd vss gp gn outp outn tail vcmfb vcmb vbp vbn vbnc ota
+Xcmfb vdd vss tail vcmfb vcmb vbp ph1 ph1b ph2 ph2b tail_ref cmfb
 .ends core

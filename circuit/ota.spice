@@ -5,47 +5,53 @@
 * the inverting input for outp. The switch network closes each output back
 * onto its own virtual ground.
 
-.subckt ota vdd vss gp gn outp outn tail vcmfb vbp vbn vbnc
+.subckt ota vdd vss gp gn outp outn tail vcmfb vcmb vbp vbn vbnc
 
 * ------------------------------------------------------------------------------
 * Input pair and tail
 * ------------------------------------------------------------------------------
-XM0   tail vbp  vdd  vdd sg13_lv_pmos w=160u l=1u   ng=16   $ 300 uA, gm/ID 8 keeps 0.4 V of VSD at slow_cold
+XM0   tail vbp  vdd  vdd sg13_lv_pmos w=114u l=1u   ng=12   $ 300 uA, gm/ID 8 keeps 0.4 V of VSD at slow_cold
 XM1p  fn   gp   tail vdd sg13_lv_pmos w=160u l=0.3u ng=16   $ gm/ID 16 at 150 uA, gm 2.4 mS; WL 48 um2 for offset
 XM1n  fp   gn   tail vdd sg13_lv_pmos w=160u l=0.3u ng=16   $ n-well at vdd lifts the tail by body effect
 
 * ------------------------------------------------------------------------------
 * Fold sinks and cascodes
 * ------------------------------------------------------------------------------
-XM3p  fp   vbn  vss  vss sg13_lv_nmos w=40u  l=1u   ng=4    $ 225 uA, gm/ID 10 to sit in 0.3 V
-XM3n  fn   vbn  vss  vss sg13_lv_nmos w=40u  l=1u   ng=4
+XM3p  fp   vbn  vss  vss sg13_lv_nmos w=55.8u l=1u  ng=6    $ 6 units, pair 150 + injector 30 + cascode 55
+XM3n  fn   vbn  vss  vss sg13_lv_nmos w=55.8u l=1u  ng=6
 XM5p  op   vbnc fp   vss sg13_lv_nmos w=10u  l=0.5u ng=2    $ 50 uA cascode branch, sets fold node near 0.3 V
 XM5n  on   vbnc fn   vss sg13_lv_nmos w=10u  l=0.5u ng=2
 
 * ------------------------------------------------------------------------------
 * PMOS loads
 * ------------------------------------------------------------------------------
-XM6p  op   vbp  vdd  vdd sg13_lv_pmos w=26.7u l=1u  ng=3    $ 50 uA, one sixth of the tail at its density
-XM6n  on   vbp  vdd  vdd sg13_lv_pmos w=26.7u l=1u  ng=3
+XM6p  op   vbp  vdd  vdd sg13_lv_pmos w=21u  l=1u   ng=2    $ 55 uA cascode branch for the reset slew
+XM6n  on   vbp  vdd  vdd sg13_lv_pmos w=21u  l=1u   ng=2
 
 * ------------------------------------------------------------------------------
 * CM injectors
 * ------------------------------------------------------------------------------
-* The CM current enters each fold node from a PMOS mirror output, so the fold
-* node keeps its high impedance. A source-follower injector would shunt it
-* with its own gm and take a third of the signal current.
-XMt   vinj vcmfb vss vss sg13_lv_nmos w=20u  l=1u   ng=2    $ 12.5 uA at gm/ID 20, gm 0.28 mS
-XMd   vinj vinj vdd  vdd sg13_lv_pmos w=2.5u l=1u   ng=1    $ mirror input, 1:2 into each fold node
-XM4p  fp   vinj vdd  vdd sg13_lv_pmos w=5u   l=1u   ng=1    $ 25 uA nominal, 0.55 mS from vcmfb
-XM4n  fn   vinj vdd  vdd sg13_lv_pmos w=5u   l=1u   ng=1
+* The injector pair steers a fixed tail between the fold nodes' PMOS mirror
+* and vdd, so the CM current can never exceed twice its nominal value. An
+* unbounded injector lets a start from the rails latch the CM loop with the
+* fold nodes at vdd. The mirror outputs also keep the fold nodes at high
+* impedance, where a source-follower injector would shunt them.
+XMjt  jt   vbn   jts  vss sg13_lv_nmos w=9.3u l=1u   ng=1    $ 19 uA, two sink units in series track the sinks
+XMjs  jts  vbn   vss  vss sg13_lv_nmos w=9.3u l=1u   ng=1
+XMja  vinj vcmfb jt   vss sg13_lv_nmos w=15u  l=1u   ng=2    $ weak inversion at 10 uA for gm/ID near 22
+XMjb  jd   vcmb  jt   vss sg13_lv_nmos w=15u  l=1u   ng=2    $ reference side
+XMdd  jd   jd    vdd  vdd sg13_lv_pmos w=5u   l=1u   ng=1    $ dummy diode gives XMjb the drain voltage of XMja
+XMd   vinj vinj  vdd  vdd sg13_lv_pmos w=5u   l=1u   ng=1    $ mirror input, 1:3 into each fold node
+XM4p  fp   vinj  vdd  vdd sg13_lv_pmos w=15u  l=1u   ng=3    $ 30 uA nominal, 60 uA at most, 0.6 mS from vcmfb
+XM4n  fn   vinj  vdd  vdd sg13_lv_pmos w=15u  l=1u   ng=3
 
 * ------------------------------------------------------------------------------
 * Output stage and compensation
 * ------------------------------------------------------------------------------
-XM7p  outp op   vdd  vdd sg13_lv_pmos w=90u  l=0.3u ng=9    $ 170 uA at gm/ID 13, gm 2.2 mS
+XM7p  outp op   vdd  vdd sg13_lv_pmos w=90u  l=0.3u ng=9    $ 150 uA at gm/ID 14, gm 2.1 mS
 XM7n  outn on   vdd  vdd sg13_lv_pmos w=90u  l=0.3u ng=9
-XM8p  outp vbn  vss  vss sg13_lv_nmos w=30u  l=1u   ng=3    $ 170 uA, three quarters of a fold sink
-XM8n  outn vbn  vss  vss sg13_lv_nmos w=30u  l=1u   ng=3
+XM8p  outp vbn  vss  vss sg13_lv_nmos w=37.2u l=1u  ng=4    $ 150 uA, four sink units
+XM8n  outn vbn  vss  vss sg13_lv_nmos w=37.2u l=1u  ng=4
 XCcp  op   zp   cap_cmim w=57.7u l=57.7u                    $ Cc 5 pF sets GBW near 76 MHz
 XCcn  on   zn   cap_cmim w=57.7u l=57.7u
 XRzp  zp   outp vss rppd w=2u l=5.4u                        $ Rz places the zero on the output pole
@@ -59,6 +65,9 @@ Cwfn  fn   vss 10f
 Cwop  op   vss 10f
 Cwon  on   vss 10f
 Cwtl  tail vss 15f
+Cwjt  jt   vss 5f
+Cwvi  vinj vss 5f
+Cwjd  jd   vss 3f
 Cwxp  outp vss 20f
 Cwxn  outn vss 20f
 

@@ -1,0 +1,80 @@
+* ==============================================================================
+* switches.spice : sampling, reset and hold switch network
+* ==============================================================================
+* Every MIM capacitor has its bottom plate (MINUS) on the driven node and its
+* top plate on the virtual-ground side, because the bottom plate carries the
+* larger parasitic to the substrate.
+
+.subckt switches vdd vss inp inn gp gn outp outn v2 ph1 ph1e ph2 short
+
+* ------------------------------------------------------------------------------
+* Capacitors
+* ------------------------------------------------------------------------------
+XC1p  bp   ap   cap_cmim w=51.6u l=51.6u                    $ C1 4.0 pF
+XC1n  bn   an   cap_cmim w=51.6u l=51.6u
+XCfp  fp   outp cap_cmim w=51.6u l=51.6u                    $ Cf = C1 for unity gain
+XCfn  fn   outn cap_cmim w=51.6u l=51.6u
+XC2p  qp   pp   cap_cmim w=73u   l=73u                      $ C2 8.0 pF
+XC2n  qn   pn   cap_cmim w=73u   l=73u
+
+* ------------------------------------------------------------------------------
+* Input switch gates
+* ------------------------------------------------------------------------------
+* The p-half gate is an AND with one input tied high, so both halves see the
+* same delay from ph1. The short path has its own AND and buffer.
+XIshort shortb   short           vdd vss sg13g2_inv_1
+XAp     andp     ph1   vdd       vdd vss sg13g2_and2_2
+XAn     andn     ph1   shortb    vdd vss sg13g2_and2_2
+XAs     andshort ph1   short     vdd vss sg13g2_and2_2
+XBp     ph1p     andp            vdd vss sg13g2_buf_16      $ drives about 0.3 pF of S1 gate
+XBn     ph1n     andn            vdd vss sg13g2_buf_16
+XBs     ph1short andshort        vdd vss sg13g2_buf_16
+
+* ------------------------------------------------------------------------------
+* Sample phase
+* ------------------------------------------------------------------------------
+XS1p  ap   ph1p     inp  vss sg13_lv_nmos w=180u l=0.13u ng=18   $ 15 ohm at a 0.35 V input, slow corner
+XS1n  an   ph1n     inn  vss sg13_lv_nmos w=180u l=0.13u ng=18
+XS1s  an   ph1short inp  vss sg13_lv_nmos w=180u l=0.13u ng=18   $ same as S1, so an settles like ap
+XS2p  bp   ph1e     vss  vss sg13_lv_nmos w=1u   l=0.13u ng=1    $ 1 kohm at slow, 4 ns on C1
+XS2n  bn   ph1e     vss  vss sg13_lv_nmos w=1u   l=0.13u ng=1
+XS3p  fp   ph1e     vss  vss sg13_lv_nmos w=1u   l=0.13u ng=1    $ 1 kohm at slow, 4 ns on Cf
+XS3n  fn   ph1e     vss  vss sg13_lv_nmos w=1u   l=0.13u ng=1
+XS4p  pp   ph1      outp vss sg13_lv_nmos w=40u  l=0.13u ng=4    $ 100 ohm at 0.4 V, slow corner
+XS4n  pn   ph1      outn vss sg13_lv_nmos w=40u  l=0.13u ng=4
+XS5p  qp   ph1      gp   vss sg13_lv_nmos w=1u   l=0.13u ng=1    $ 1 kohm at slow, 0.3 pF at G puts the pole near 500 MHz
+XS5n  qn   ph1      gn   vss sg13_lv_nmos w=1u   l=0.13u ng=1
+
+* ------------------------------------------------------------------------------
+* Hold phase
+* ------------------------------------------------------------------------------
+* S2, S3 and S5 are kept narrow. Their sources see the virtual ground kicked
+* to 0.1 V below vss at the start of hold, and their subthreshold current
+* lands on the summing node.
+XS6p  bp   ph2      gp   vss sg13_lv_nmos w=10u  l=0.13u ng=2    $ 110 ohm or less within 0.1 V of vss
+XS6n  bn   ph2      gn   vss sg13_lv_nmos w=10u  l=0.13u ng=2
+XS8p  fp   ph2      gp   vss sg13_lv_nmos w=10u  l=0.13u ng=2    $ 110 ohm or less within 0.1 V of vss
+XS8n  fn   ph2      gn   vss sg13_lv_nmos w=10u  l=0.13u ng=2
+XS7   ap   ph2      an   vss sg13_lv_nmos w=10u  l=0.13u ng=2    $ 120 ohm at the 0.15 V input CM
+XS9p  pp   ph2      v2   vss sg13_lv_nmos w=20u  l=0.13u ng=2    $ 200 ohm at 0.4 V, 3 ns on C2 with S10
+XS9n  pn   ph2      v2   vss sg13_lv_nmos w=20u  l=0.13u ng=2
+XS10p qp   ph2      vss  vss sg13_lv_nmos w=5u   l=0.13u ng=1    $ 170 ohm near vss
+XS10n qn   ph2      vss  vss sg13_lv_nmos w=5u   l=0.13u ng=1
+
+* ------------------------------------------------------------------------------
+* Wire estimates
+* ------------------------------------------------------------------------------
+Cwap  ap   vss 10f
+Cwan  an   vss 10f
+Cwbp  bp   vss 5f
+Cwbn  bn   vss 5f
+Cwfp  fp   vss 5f
+Cwfn  fn   vss 5f
+Cwqp  qp   vss 5f
+Cwqn  qn   vss 5f
+Cwpp  pp   vss 5f
+Cwpn  pn   vss 5f
+Cwgp  gp   vss 5f
+Cwgn  gn   vss 5f
+
+.ends switches
