@@ -1,53 +1,73 @@
 * ==============================================================================
 * bias.spice : mirrors from iref, vcmb replica and V2 level
 * ==============================================================================
-* Every mirror reference device has at least the gate area of the device it
-* feeds. The long reference channels differ from the fed devices' L, so
-* their widths were set in simulation for the ratio at typical.
 
-.subckt bias vdd vss iref vbp vbn vbnc vcmb v2
+.subckt bias vdd vss iref vbp vbnc vcmb v2
 
 * ------------------------------------------------------------------------------
-* iref input and PMOS reference
+* NMOS reference
 * ------------------------------------------------------------------------------
-XMn0  iref iref vss  vss sg13_lv_nmos w=8.4u  l=4.75u      $ 10 uA in from the bandgap
-XMn2  vbp  iref vss  vss sg13_lv_nmos w=8.4u  l=4.75u      $ copies iref into the PMOS diode
-XMp0  vbp  vbp  vdd  vdd sg13_lv_pmos w=29.3u l=5.5u       $ WL 161 um2, at least the tail's 127
+* Both references are stacks of the very units that they feed, at the same
+* L, so every branch is a fixed multiple of iref at every corner. A single
+* long reference device moved the sink-to-tail ratio by 25 % between
+* slow_cold and fast_hot, more than the CM injectors can take up.
+* The iref pin itself is the sinks' gate bias. The stack is seven levels of
+* two 9.3u/1u sink units.
+XMn0a iref iref n0b  vss sg13_lv_nmos w=18.6u l=1u ng=2     $ 14 units, WL 130 um2 against a sink's 65
+XMn0b n0b  iref n0c  vss sg13_lv_nmos w=18.6u l=1u ng=2
+XMn0c n0c  iref n0d  vss sg13_lv_nmos w=18.6u l=1u ng=2
+XMn0d n0d  iref n0e  vss sg13_lv_nmos w=18.6u l=1u ng=2
+XMn0e n0e  iref n0f  vss sg13_lv_nmos w=18.6u l=1u ng=2
+XMn0f n0f  iref n0g  vss sg13_lv_nmos w=18.6u l=1u ng=2
+XMn0g n0g  iref vss  vss sg13_lv_nmos w=18.6u l=1u ng=2
 
 * ------------------------------------------------------------------------------
-* Bias legs from vbp
+* PMOS reference
 * ------------------------------------------------------------------------------
-XMp1  vbn  vbp  vdd  vdd sg13_lv_pmos w=29.3u l=5.5u       $ 10 uA into the NMOS reference
-* The NMOS reference is a stack of seven sink-sized units, two in parallel
-* at each level. A single long device tracks the 1 um sinks badly: its ratio
-* moved from 0.77 to 1.20 of typical between slow_cold and fast_hot.
-XMn1a vbn  vbn  n1b  vss sg13_lv_nmos w=18.6u l=1u ng=2     $ 14 units of 9.3u/1u, WL 130 um2 over a sink's 56
-XMn1b n1b  vbn  n1c  vss sg13_lv_nmos w=18.6u l=1u ng=2
-XMn1c n1c  vbn  n1d  vss sg13_lv_nmos w=18.6u l=1u ng=2
-XMn1d n1d  vbn  n1e  vss sg13_lv_nmos w=18.6u l=1u ng=2
-XMn1e n1e  vbn  n1f  vss sg13_lv_nmos w=18.6u l=1u ng=2
-XMn1f n1f  vbn  n1g  vss sg13_lv_nmos w=18.6u l=1u ng=2
-XMn1g n1g  vbn  vss  vss sg13_lv_nmos w=18.6u l=1u ng=2
-XMp2  vbnc vbp  vdd  vdd sg13_lv_pmos w=14.65u l=5.5u      $ 5 uA
-XMnc  vbnc vbnc vss  vss sg13_lv_nmos w=1u    l=8u         $ long diode puts vbnc a fold-node level above the cascode VGS
-XMp3  vcmb vbp  vdd  vdd sg13_lv_pmos w=14.65u l=5.5u      $ 5 uA
-XMnb  vcmb vcmb cms  vss sg13_lv_nmos w=7.5u  l=1u         $ injector side at its density, 5 of 10 uA
-XMns  cms  cms  vss  vss sg13_lv_nmos w=4u    l=1u         $ stands for the injector tail's 0.25 V
+* A copy of the NMOS stack pulls iref out of a stack of ten levels of four
+* 9.5u/1u tail units.
+XMn2a vbp  iref n2b  vss sg13_lv_nmos w=18.6u l=1u ng=2     $ copy of the NMOS stack
+XMn2b n2b  iref n2c  vss sg13_lv_nmos w=18.6u l=1u ng=2
+XMn2c n2c  iref n2d  vss sg13_lv_nmos w=18.6u l=1u ng=2
+XMn2d n2d  iref n2e  vss sg13_lv_nmos w=18.6u l=1u ng=2
+XMn2e n2e  iref n2f  vss sg13_lv_nmos w=18.6u l=1u ng=2
+XMn2f n2f  iref n2g  vss sg13_lv_nmos w=18.6u l=1u ng=2
+XMn2g n2g  iref vss  vss sg13_lv_nmos w=18.6u l=1u ng=2
+XMp0a vbp  vbp  p0b  vdd sg13_lv_pmos w=38u   l=1u ng=4     $ 40 units, WL 380 um2 against the tail's 114
+XMp0b p0b  vbp  p0c  vdd sg13_lv_pmos w=38u   l=1u ng=4
+XMp0c p0c  vbp  p0d  vdd sg13_lv_pmos w=38u   l=1u ng=4
+XMp0d p0d  vbp  p0e  vdd sg13_lv_pmos w=38u   l=1u ng=4
+XMp0e p0e  vbp  p0f  vdd sg13_lv_pmos w=38u   l=1u ng=4
+XMp0f p0f  vbp  p0g  vdd sg13_lv_pmos w=38u   l=1u ng=4
+XMp0g p0g  vbp  p0h  vdd sg13_lv_pmos w=38u   l=1u ng=4
+XMp0h p0h  vbp  p0i  vdd sg13_lv_pmos w=38u   l=1u ng=4
+XMp0i p0i  vbp  p0j  vdd sg13_lv_pmos w=38u   l=1u ng=4
+XMp0j p0j  vbp  vdd  vdd sg13_lv_pmos w=38u   l=1u ng=4
+
+* ------------------------------------------------------------------------------
+* Cascode and injector levels
+* ------------------------------------------------------------------------------
+XMp2  vbnc vbp  vdd  vdd sg13_lv_pmos w=9.5u  l=1u         $ one tail unit, 25 uA
+XMc5  vbnc vbnc ncs  vss sg13_lv_nmos w=3.3u  l=0.5u       $ cascode at its density, one VGS above the fold level
+XMc3  ncs  ncs  vss  vss sg13_lv_nmos w=18.6u l=1u ng=2    $ two sink units at a third of their density set the fold level
+XMp3  vcmb vbp  vdd  vdd sg13_lv_pmos w=9.5u  l=1u         $ one tail unit, 25 uA
+XMnb  vcmb vcmb cms  vss sg13_lv_nmos w=15u   l=1u ng=2    $ injector side, at 2.5 times its current
+XMns  cms  cms  vss  vss sg13_lv_nmos w=9.3u  l=1u         $ stands for the injector tail's level
 
 * ------------------------------------------------------------------------------
 * V2 level shift
 * ------------------------------------------------------------------------------
-* V2 is a mirrored iref across rppd, so it is a ratio of resistors. The
-* 40 uA into 10 kohm charges both C2 and the decoupling in a few cycles.
-XMp4  v2   vbp  vdd  vdd sg13_lv_pmos w=117.2u l=5.5u ng=4     $ 40 uA
-XR2   v2   vss  vss  rppd w=1u l=37u                        $ 10 kohm for 0.40 V
+* V2 is two tail units across rppd, so it is a ratio of resistors. The
+* 50 uA into 8 kohm charges both C2 and the decoupling in a few cycles.
+XMp4  v2   vbp  vdd  vdd sg13_lv_pmos w=19u   l=1u ng=2    $ two tail units, 50 uA
+XR2   v2   vss  vss  rppd w=1u l=29.6u                      $ 8 kohm for 0.40 V
 XC2d  v2   vss  cap_cmim w=36.5u l=36.5u                    $ 2 pF decoupling
 
 * ------------------------------------------------------------------------------
 * Decoupling
 * ------------------------------------------------------------------------------
 XCbp  vdd  vbp  cap_cmim w=25.8u l=25.8u                    $ 1 pF
-XCbn  vbn  vss  cap_cmim w=25.8u l=25.8u                    $ 1 pF
+XCbn  iref vss  cap_cmim w=25.8u l=25.8u                    $ 1 pF
 XCbc  vbnc vss  cap_cmim w=18.3u l=18.3u                    $ 0.5 pF
 XCbm  vcmb vss  cap_cmim w=18.3u l=18.3u                    $ 0.5 pF
 

@@ -10,14 +10,14 @@
 * Both flip-flops load on the falling clk edge, so the synchronised hold only
 * moves while clk is low and the gated clock below cannot glitch.
 Xclkb   clkb    clk                  vdd vss sg13g2_inv_1
-Xsync1  holdm   holdmb  clkb holdin  vdd vdd vss sg13g2_dfrbp_1
-Xsync2  holds   holdsb  clkb holdm   vdd vdd vss sg13g2_dfrbp_1
 Xholdin holdin  hold                 vdd vss sg13g2_buf_1
+Xsync1  holdm   holdmb  clkb holdin  vdd vdd vss sg13g2_dfrbp_1        $ RESET_B held inactive
+Xsync2  holds   holdsb  clkb holdm   vdd vdd vss sg13g2_dfrbp_1        $ second stage resolves metastability
 
 * ------------------------------------------------------------------------------
 * Gated clock
 * ------------------------------------------------------------------------------
-Xgate   ckb     clk     holdsb       vdd vss sg13g2_nand2_1
+Xgate   ckb     clk     holdsb       vdd vss sg13g2_nand2_1         $ fan-out of two, unit size is enough
 Xck     ck      ckb                  vdd vss sg13g2_inv_1
 
 * ------------------------------------------------------------------------------
@@ -34,15 +34,18 @@ Xreq2   req2    req2b                vdd vss sg13g2_inv_1
 * Each phase is sensed at its loaded output, so the gap holds whatever the
 * driver edge is.
 Xsen1   ph1off  ph1                  vdd vss sg13g2_inv_1
-Xfb1    ph1lo   ph1off               vdd vss sg13g2_dlygate4sd3_1   $ sets most of the 1 ns gap
+Xfb1    ph1dly  ph1off               vdd vss sg13g2_dlygate4sd3_1   $ 0.36 ns at typical
+Xfb1a   ph1lo   ph1dly               vdd vss sg13g2_dlygate4sd2_1   $ 0.18 ns more brings the gap to 0.9 ns
 Xsen2   ph2off  ph2                  vdd vss sg13g2_inv_1
-Xfb2    ph2lo   ph2off               vdd vss sg13g2_dlygate4sd3_1
+Xfb2    ph2dly  ph2off               vdd vss sg13g2_dlygate4sd3_1
+Xfb2a   ph2lo   ph2dly               vdd vss sg13g2_dlygate4sd2_1
 
 * ------------------------------------------------------------------------------
 * Early-phase lead
 * ------------------------------------------------------------------------------
 Xlead1  req1d1  req1                 vdd vss sg13g2_dlygate4sd3_1   $ ph1 falls 0.7 ns after ph1e
-Xlead2  req1d   req1d1               vdd vss sg13g2_dlygate4sd2_1
+Xlead2  req1d2  req1d1               vdd vss sg13g2_dlygate4sd2_1
+Xlead3  req1d   req1d2               vdd vss sg13g2_dlygate4sd1_1
 
 * ------------------------------------------------------------------------------
 * Phase 1 drivers
@@ -51,7 +54,7 @@ Xlead2  req1d   req1d1               vdd vss sg13g2_dlygate4sd2_1
 * delay as ph1.
 Xor1    p1b     req1    req1d        vdd vss sg13g2_nor2_1
 Xp1     p1      p1b                  vdd vss sg13g2_inv_2
-Xp1n    p1n     p1                   vdd vss sg13g2_inv_4
+Xp1n    p1n     p1                   vdd vss sg13g2_inv_4           $ taper of four into the output stage
 Xdrv1   ph1     p1n                  vdd vss sg13g2_inv_16          $ 400 fF switch gates
 Xdrv1b  ph1b    p1                   vdd vss sg13g2_inv_2           $ 50 fF, one stage less to line up with ph1
 
@@ -72,10 +75,32 @@ Xdrv2b  ph2b    p2                   vdd vss sg13g2_inv_2           $ 50 fF
 * ------------------------------------------------------------------------------
 * Wire estimates
 * ------------------------------------------------------------------------------
+Cwhi    holdin  vss 2f
+Cwhm    holdm   vss 1f
+Cwhs    holdsb  vss 2f
+Cwclkb  clkb    vss 3f
 Cwck    ck      vss 2f
 Cwckb   ckb     vss 2f
-Cwr1    req1    vss 2f
+Cwr1b   req1b   vss 1f
+Cwr2b   req2b   vss 1f
+Cwr1    req1    vss 3f
 Cwr2    req2    vss 2f
+Cwo1    ph1off  vss 1f
+Cwo2    ph2off  vss 1f
+Cwd1    ph1dly  vss 1f
+Cwd2    ph2dly  vss 1f
+Cwl1    ph1lo   vss 3f
+Cwl2    ph2lo   vss 3f
+Cwq1    req1d1  vss 1f
+Cwq2    req1d2  vss 1f
+Cwq3    req1d   vss 2f
+Cwp1b   p1b     vss 1f
+Cwp1    p1      vss 2f
+Cwp1eb  p1eb    vss 1f
+Cwp1e   p1e     vss 1f
+Cwp1en  p1en    vss 2f
+Cwp2b   p2b     vss 1f
+Cwp2    p2      vss 2f
 Cwp1n   p1n     vss 3f
 Cwp2n   p2n     vss 3f
 Cwph1   ph1     vss 10f

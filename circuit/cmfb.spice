@@ -8,11 +8,12 @@
 .subckt cmfb vdd vss tail vcmfb vcmb vbp ph1 ph1b ph2 ph2b tail_ref
 
 * ------------------------------------------------------------------------------
-* Replica pair at 1/20
+* Replica pair at 1/24
 * ------------------------------------------------------------------------------
-XMr0  tail_ref vbp vdd      vdd sg13_lv_pmos w=5.7u l=1u   ng=1   $ 15 uA, 1/20 of the main tail
-XMrp  fr       vss tail_ref vdd sg13_lv_pmos w=8u  l=0.3u ng=1   $ 1/20 of the pair, gates at ground
-XMrn  fr       vss tail_ref vdd sg13_lv_pmos w=8u  l=0.3u ng=1
+XMr0  tail_ref vbp rs       vdd sg13_lv_pmos w=9.5u l=1u   ng=1   $ two tail units in series, 12.5 uA, 1/24 of the tail
+XMr1  rs       vbp vdd      vdd sg13_lv_pmos w=9.5u l=1u   ng=1
+XMrp  fr       vss tail_ref vdd sg13_lv_pmos w=6.67u l=0.3u ng=1 $ 1/24 of the pair, gates at ground
+XMrn  fr       vss tail_ref vdd sg13_lv_pmos w=6.67u l=0.3u ng=1
 XMrd  fr       fr   vss      vss sg13_lv_nmos w=10u l=1u ng=1   $ diode holds the replica drains near the 0.3 V fold level
 
 * ------------------------------------------------------------------------------
@@ -44,6 +45,7 @@ XS4p  sb    ph2b vcmb     vdd sg13_lv_pmos w=1u   l=0.13u
 Cwst  st       vss 3f
 Cwsb  sb       vss 3f
 Cwtr  tail_ref vss 5f
+Cwrs  rs       vss 2f
 Cwcm  vcmfb    vss 5f
 
 .ends cmfb
