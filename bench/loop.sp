@@ -16,7 +16,6 @@ Bhasel loop bench: differential and common-mode loop gains in hold and reset
 * ------------------------------------------------------------------------------
 Vdd    vdd    0  {vdd}
 Vdrv   vdrv   0  {vdd}
-Vddio  iovdd  0  {vddio}
 .global sub!
 Vsub   sub!   0  0
 
@@ -24,7 +23,7 @@ Vsub   sub!   0  0
 * Circuit held in one phase
 * ------------------------------------------------------------------------------
 * clkv = 0 holds clk low for hold (ph2), clkv = 1 high for reset (ph1).
-.subckt loopcopy vdd vdrv iovdd clkv=0 dmag=1 cmag=0
+.subckt loopcopy vdd vdrv clkv=0 dmag=1 cmag=0
 Iref   vdd    iref {10u*260/rsh_rppd}
 Vsp    sp     0  {vicm}
 Vsn    sn     0  {vicm}
@@ -74,14 +73,16 @@ Rdcc   ecm    vcmfb 1e8
 
 Cadcp  outp   0  0.5p
 Cadcn  outn   0  0.5p
-Xpad   0 vdd 0 iovdd pad padcore sg13g2_IOPadAnalog
+XRpad  padcore pad    sub! rppd w=1u l=2u
+Cpad   pad    0  250f
+Cpadc  padcore 0 4f
 Rtest  pad    0  10meg
 Ctest  pad    0  10p
 .ends loopcopy
 
-Xh     vdd vdrv iovdd loopcopy clkv=0 dmag=1 cmag=0
-Xc     vdd vdrv iovdd loopcopy clkv=0 dmag=0 cmag=1
-Xr     vdd vdrv iovdd loopcopy clkv=1 dmag=1 cmag=0
+Xh     vdd vdrv loopcopy clkv=0 dmag=1 cmag=0
+Xc     vdd vdrv loopcopy clkv=0 dmag=0 cmag=1
+Xr     vdd vdrv loopcopy clkv=1 dmag=1 cmag=0
 
 * ------------------------------------------------------------------------------
 * Solver start

@@ -17,7 +17,6 @@ Bhasel noise bench: output noise in hold and reset plus sampled kT/C
 * ------------------------------------------------------------------------------
 Vdd    vdd    0  {vdd}
 Vdrv   vdrv   0  {vdd}
-Vddio  iovdd  0  {vddio}
 Iref   vdd    iref {10u*260/rsh_rppd}
 
 * ------------------------------------------------------------------------------
@@ -82,7 +81,12 @@ Cadcp  outp   0  0.5p
 Cadcn  outn   0  0.5p
 .global sub!
 Vsub   sub!   0  0
-Xpad   0 vdd 0 iovdd pad padcore sg13g2_IOPadAnalog
+* signoff takes kit cells from the standard-cell netlist alone, so the kit's
+* sg13g2_IOPadAnalog is stood in for by its series resistor and junction load.
+* bench/padcell.sp compares the two.
+XRpad  padcore pad    sub! rppd w=1u l=2u
+Cpad   pad    0  250f
+Cpadc  padcore 0 4f
 Rtest  pad    0  10meg
 Ctest  pad    0  10p
 

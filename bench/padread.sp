@@ -14,7 +14,6 @@ Bhasel padread bench: input-short offset read through the mux and pad
 * ------------------------------------------------------------------------------
 Vdd    vdd    0  {vdd}
 Vdrv   vdrv   0  {vdd}
-Vddio  iovdd  0  {vddio}
 Iref   vdd    iref {10u*260/rsh_rppd}
 
 * ------------------------------------------------------------------------------
@@ -53,11 +52,14 @@ Xsel1  sel1   tlow        vdrv 0 sg13g2_buf_1
 Xdut   vdd 0 inp inn outp outn clk iref short hold en sel0 sel1 padcore bhasel
 Cadcp  outp   0  0.5p
 Cadcn  outn   0  0.5p
-* The kit's pad cells name their substrate sub!, which must be made global
-* and tied to ground, or each instance's substrate floats.
+* signoff takes kit cells from the standard-cell netlist alone, so the kit's
+* sg13g2_IOPadAnalog is stood in for by its series resistor and junction load.
+* bench/padcell.sp compares the two.
 .global sub!
 Vsub   sub!   0  0
-Xpad   0 vdd 0 iovdd pad padcore sg13g2_IOPadAnalog
+XRpad  padcore pad    sub! rppd w=1u l=2u
+Cpad   pad    0  250f
+Cpadc  padcore 0 4f
 Rtest  pad    0  10meg
 Ctest  pad    0  10p
 

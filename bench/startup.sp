@@ -21,7 +21,6 @@ Bhasel startup bench: power-up with the outputs held at either rail
 * the file counts from supply-valid, at most one cycle early.
 Vdd    vdd    0  pwl(0 0 {tramp} {vdd})
 Vdrv   vdrv   0  pwl(0 0 {tramp} {vdd})
-Vddio  iovdd  0  pwl(0 0 {tramp} {vddio})
 Iref   vdd    iref pwl(0 0 {tramp} {10u*260/rsh_rppd})
 
 * ------------------------------------------------------------------------------
@@ -61,11 +60,14 @@ Vrel   relc   0  pwl(0 1 100n 1 100.2n 0)
 Sclp   outp   railv relc 0 clamp
 Scln   outn   railv relc 0 clamp
 .model clamp sw vt=0.5 vh=0.1 ron=10 roff=1e12
-* The kit's pad cells name their substrate sub!, which must be made global
-* and tied to ground, or each instance's substrate floats.
+* signoff takes kit cells from the standard-cell netlist alone, so the kit's
+* sg13g2_IOPadAnalog is stood in for by its series resistor and junction load.
+* bench/padcell.sp compares the two.
 .global sub!
 Vsub   sub!   0  0
-Xpad   0 vdd 0 iovdd pad padcore sg13g2_IOPadAnalog
+XRpad  padcore pad    sub! rppd w=1u l=2u
+Cpad   pad    0  250f
+Cpadc  padcore 0 4f
 Rtest  pad    0  10meg
 Ctest  pad    0  10p
 

@@ -30,7 +30,7 @@ def offset_bench(path):
     ph2 = np.interp(phase, [0, 50, 50.5, 95, 95.5, 100], [0, 0, 1.2, 1.2, 0, 0])
     differential = np.where((phase > 52) & (phase < 97), 1e-3 * (cycle + 1), 0.0)
     data = np.column_stack([time * 1e-9, 0.4 + differential / 2, 0.4 - differential / 2, ph2])
-    np.savetxt(path, data, fmt="%.12e", header="time v(outp) v(outn) v(ph2)", comments="")
+    np.savetxt(path, data, fmt="%.12e", header="time v(outp) v(outn) v(xdut.ph2)", comments="")
 
 
 def test_cli_prints_figures(tmp_path):
@@ -53,7 +53,7 @@ def test_cli_fails_on_too_few_holds(tmp_path):
     result = run_post("cm", tmp_path)
     assert result.returncode != 0
     assert result.stdout == ""
-    assert "cm.dat: 6 falling edges of v(ph2), the measurement needs at least 10" in result.stderr
+    assert "cm.dat: 6 falling edges of v(xdut.ph2), the measurement needs at least 10" in result.stderr
 
 
 def test_cli_fails_on_missing_file(tmp_path):

@@ -63,9 +63,9 @@ def cycle_bench(path, holds, hold_vd, hold_vc=DESIGN_CM, reset_vd=0.0):
         "time":    time * 1e-9,
         "v(outp)": common + differential / 2,
         "v(outn)": common - differential / 2,
-        "v(ph2)":  clock(time, [(start + 50, start + 50 + hold)
+        "v(xdut.ph2)":  clock(time, [(start + 50, start + 50 + hold)
                                 for start, hold in zip(starts, holds)]),
-        "v(ph1e)": clock(time, [(start, start + 40) for start in starts[:-1]]),
+        "v(xdut.ph1e)": clock(time, [(start, start + 40) for start in starts[:-1]]),
     })
 
 

@@ -25,7 +25,7 @@ def write_dat(path, columns):
 @pytest.mark.parametrize("case, problem", [
     ("non_numeric.txt",     r"line 3 has the non-numeric field 'abc'"),
     ("short_row.txt",       r"line 3 has 3 fields, the header has 4"),
-    ("missing_column.txt",  r"missing column v\(ph2\)"),
+    ("missing_column.txt",  r"missing column v\(xdut\.ph2\)"),
     ("empty.txt",           r"empty file"),
     ("decreasing_time.txt", r"time decreases at line 5"),
     ("nan_value.txt",       r"line 3 has nan \(NaN or inf\) in v\(outn\)"),
@@ -44,7 +44,7 @@ def test_missing_file_fails(tmp_path):
 
 def test_header_without_rows_fails(tmp_path):
     path = tmp_path / "cm.dat"
-    path.write_text("time v(outp) v(outn) v(ph2)\n")
+    path.write_text("time v(outp) v(outn) v(xdut.ph2)\n")
     with pytest.raises(WaveformError, match="no data rows"):
         read_waveform(path, OUTPUT_COLUMNS)
 
@@ -55,7 +55,7 @@ def test_header_without_rows_fails(tmp_path):
 
 def test_columns_found_by_name_and_equal_times_kept(tmp_path):
     path = tmp_path / "offset.dat"
-    path.write_text("v(ph2) time v(extra) v(outn) v(outp)\n"
+    path.write_text("v(xdut.ph2) time v(extra) v(outn) v(outp)\n"
                     "0.0 0.0    9.0 0.30 0.50\n"
                     "1.2 1e-9   9.0 0.31 0.51\n"
                     "0.0 1e-9   9.0 0.32 0.52\n"
@@ -63,7 +63,7 @@ def test_columns_found_by_name_and_equal_times_kept(tmp_path):
     waveform = read_waveform(path, OUTPUT_COLUMNS)
     assert list(waveform.time) == [0.0, 1e-9, 1e-9, 2e-9]
     assert list(waveform["v(outp)"]) == [0.50, 0.51, 0.52, 0.53]
-    assert list(waveform["v(ph2)"]) == [0.0, 1.2, 0.0, 0.0]
+    assert list(waveform["v(xdut.ph2)"]) == [0.0, 1.2, 0.0, 0.0]
     assert "v(extra)" not in waveform.columns
 
 
@@ -89,7 +89,7 @@ def test_hold_samples_follow_falling_edges(tmp_path):
     outp = 0.4 + 0.1 * (ph2 > 0.6) + 1e-4 * time
     path = write_dat(tmp_path / "hold.dat", {
         "time": time * 1e-9, "v(outp)": outp, "v(outn)": np.full_like(time, 0.4),
-        "v(ph2)": ph2})
+        "v(xdut.ph2)": ph2})
 
     waveform = read_waveform(path, OUTPUT_COLUMNS)
     times = waveform.hold_times(2)
@@ -98,5 +98,5 @@ def test_hold_samples_follow_falling_edges(tmp_path):
     samples = waveform.sample(waveform.differential(), times)
     assert np.allclose(samples, [0.1 + 1e-4 * 94.25, 0.1 + 1e-4 * 294.25])
 
-    with pytest.raises(WaveformError, match="2 falling edges of v\\(ph2\\), .* at least 3"):
+    with pytest.raises(WaveformError, match="2 falling edges of v\\(xdut\\.ph2\\), .* at least 3"):
         waveform.hold_times(3)
