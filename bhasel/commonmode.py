@@ -6,8 +6,8 @@
 import numpy as np
 
 DESIGN_CM      = 0.40                           # V
-STARTUP_HOLDS  = 5                              # skipped by the cm bench
-CM_LEAST       = 10
+STARTUP_HOLDS  = 10                             # the start-up row allows ten cycles
+CM_LEAST       = STARTUP_HOLDS + 10
 STARTUP_LEAST  = 15
 STARTUP_BAND   = 10e-3                          # V, around the final value
 

@@ -53,7 +53,7 @@ def test_cli_fails_on_too_few_holds(tmp_path):
     result = run_post("cm", tmp_path)
     assert result.returncode != 0
     assert result.stdout == ""
-    assert "cm.dat: 6 falling edges of v(xdut.ph2), the measurement needs at least 10" in result.stderr
+    assert "cm.dat: 6 falling edges of v(xdut.ph2), the measurement needs at least 20" in result.stderr
 
 
 def test_cli_fails_on_missing_file(tmp_path):

@@ -13,6 +13,7 @@ from bhasel.waveform import WaveformError
 STEP      = 0.1                                 # ns
 VDD       = 1.2
 DESIGN_CM = 0.40
+STARTUP_HOLDS = 10                                    # skipped by the cm measurement
 NORMAL    = 45                                  # ns, ph2 high in a 100 ns cycle
 
 
@@ -236,9 +237,9 @@ def test_offset_needs_6_holds(tmp_path):
 @pytest.mark.parametrize("sign", [+1, -1])
 def test_cm_sign(tmp_path, sign):
     # worst at the first hold measured, highest at the last
-    errors = [-30, 10, -25, 20, 5, 0, -3, 24]
-    values = [1.0] * 5 + [DESIGN_CM + sign * 1e-3 * e for e in errors]
-    cycle_bench(tmp_path / "cm.dat", [NORMAL] * 13, 0.0, hold_vc=values)
+    errors = [-30, 10, -25, 20, 5, 0, -3, 12, 7, 24]
+    values = [1.0] * STARTUP_HOLDS + [DESIGN_CM + sign * 1e-3 * e for e in errors]
+    cycle_bench(tmp_path / "cm.dat", [NORMAL] * len(values), 0.0, hold_vc=values)
     figures = measure("cm", tmp_path)
 
     assert figures["error_mv"] == pytest.approx(sign * -30, abs=1e-9)
@@ -246,9 +247,9 @@ def test_cm_sign(tmp_path, sign):
     assert figures["cm_max_mv"] == pytest.approx(max(sign * e for e in errors), abs=1e-9)
 
 
-def test_cm_needs_10_holds(tmp_path):
-    cycle_bench(tmp_path / "cm.dat", [NORMAL] * 9, 0.0)
-    with pytest.raises(WaveformError, match="at least 10"):
+def test_cm_needs_20_holds(tmp_path):
+    cycle_bench(tmp_path / "cm.dat", [NORMAL] * 19, 0.0)
+    with pytest.raises(WaveformError, match="at least 20"):
         measure("cm", tmp_path)
 
 
