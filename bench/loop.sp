@@ -39,7 +39,7 @@ Xsel0  sel0   tlow        vdrv 0 sg13g2_buf_1
 Xsel1  sel1   tlow        vdrv 0 sg13g2_buf_1
 
 Xbias  vdd 0 iref vbp vbnc vcmb v2                                      bias
-Xota   vdd 0 gpo gno outp outn tail vcmfb vcmb vbp iref vbnc            ota
+Xota   vdd 0 gpo gno outp outn tail vcmfb vcmb vbp iref vbnc v2            ota
 Xcmfb  vdd 0 tail vcmfb vcmb vbp ph1 ph1b ph2 ph2b tail_ref            cmfb
 Xsw    vdd 0 inp inn gpn gnn outp outn v2 ph1 ph1e ph2 short            switches
 Xclk   vdd 0 clk hold ph1 ph1e ph2 ph1b ph2b                            clkgen

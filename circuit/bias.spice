@@ -45,14 +45,30 @@ XMp0i p0i  vbp  p0j  vdd sg13_lv_pmos w=38u   l=1u ng=4
 XMp0j p0j  vbp  vdd  vdd sg13_lv_pmos w=38u   l=1u ng=4
 
 * ------------------------------------------------------------------------------
+* Start-up kick
+* ------------------------------------------------------------------------------
+* The 10 uA copy stack alone takes about 400 ns to pull vbp down across the
+* PMOS gates at power-up. While a one-unit sense device still gives less
+* than its weak pull-down, the inverter turns on a pull-down on vbp. The
+* kick ends with vbp some 70 mV short of its final level and is off in
+* normal operation.
+XMs1  sns  vbp  vdd  vdd sg13_lv_pmos w=1u    l=1u         $ 2.6 uA when vbp is settled
+XMs2  sns  iref vss  vss sg13_lv_nmos w=1u    l=4u         $ about 0.9 uA, a third of the sense current
+Xsinv kick sns                vdd vss sg13g2_inv_1
+XMsk  vbp  kick vss  vss sg13_lv_nmos w=2u    l=0.13u      $ pulls vbp down in a few ns
+Cwsn  sns  vss  2f
+
+* ------------------------------------------------------------------------------
 * Cascode and injector levels
 * ------------------------------------------------------------------------------
-XMp2  vbnc vbp  vdd  vdd sg13_lv_pmos w=9.5u  l=1u         $ one tail unit, 25 uA
-XMc5  vbnc vbnc ncs  vss sg13_lv_nmos w=3.3u  l=0.5u       $ cascode at its density, one VGS above the fold level
-XMc3  ncs  ncs  vss  vss sg13_lv_nmos w=18.6u l=1u ng=2    $ two sink units at a third of their density set the fold level
-XMp3  vcmb vbp  vdd  vdd sg13_lv_pmos w=9.5u  l=1u         $ one tail unit, 25 uA
-XMnb  vcmb vcmb cms  vss sg13_lv_nmos w=15u   l=1u ng=2    $ injector side, at 2.5 times its current
-XMns  cms  cms  vss  vss sg13_lv_nmos w=9.3u  l=1u         $ stands for the injector tail's level
+XMp2  vbnc vbp  p2s  vdd sg13_lv_pmos w=9.5u  l=1u         $ two tail units in series, 12.5 uA
+XMp2s p2s  vbp  vdd  vdd sg13_lv_pmos w=9.5u  l=1u
+XMc5  vbnc vbnc ncs  vss sg13_lv_nmos w=1.65u l=0.5u       $ cascode at its density, one VGS above the fold level
+XMc3  ncs  ncs  vss  vss sg13_lv_nmos w=9.3u  l=1u         $ a sink unit at a third of its density sets the fold level
+XMp3  vcmb vbp  p3s  vdd sg13_lv_pmos w=9.5u  l=1u         $ two tail units in series, 12.5 uA
+XMp3s p3s  vbp  vdd  vdd sg13_lv_pmos w=9.5u  l=1u
+XMnb  vcmb vcmb cms  vss sg13_lv_nmos w=7.5u  l=1u         $ injector device at 2.7 times its density
+XMns  cms  cms  vss  vss sg13_lv_nmos w=4.65u l=1u         $ stands for the injector tail's level
 
 * ------------------------------------------------------------------------------
 * V2 level shift

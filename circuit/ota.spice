@@ -5,7 +5,7 @@
 * the inverting input for outp. The switch network closes each output back
 * onto its own virtual ground.
 
-.subckt ota vdd vss gp gn outp outn tail vcmfb vcmb vbp vbn vbnc
+.subckt ota vdd vss gp gn outp outn tail vcmfb vcmb vbp vbn vbnc v2
 
 * ------------------------------------------------------------------------------
 * Input pair and tail
@@ -15,11 +15,22 @@ XM1p  fn   gp   tail vdd sg13_lv_pmos w=160u l=0.3u ng=16   $ gm/ID 16 at 150 uA
 XM1n  fp   gn   tail vdd sg13_lv_pmos w=160u l=0.3u ng=16   $ n-well at vdd lifts the tail by body effect
 
 * ------------------------------------------------------------------------------
+* Input CM clamp
+* ------------------------------------------------------------------------------
+* If both gates rise above V2, as after a start with the outputs near vdd,
+* the pair is cut off and the sinks pull the fold nodes down, which holds
+* the outputs high. The clamp then carries the tail into both fold nodes
+* alike, so the loops keep control. In normal operation its gates sit 0.3 V
+* or more above the pair's and it takes a few nA.
+XMkp  fp   v2   tail vdd sg13_lv_pmos w=20u  l=0.3u ng=2
+XMkn  fn   v2   tail vdd sg13_lv_pmos w=20u  l=0.3u ng=2
+
+* ------------------------------------------------------------------------------
 * Fold sinks and cascodes
 * ------------------------------------------------------------------------------
-XM3p  fp   vbn  vss  vss sg13_lv_nmos w=65.1u l=1u  ng=7    $ 7 units, pair 150 + injector 31 + cascode 70
-XM3n  fn   vbn  vss  vss sg13_lv_nmos w=65.1u l=1u  ng=7
-XM5p  op   vbnc fp   vss sg13_lv_nmos w=10u  l=0.5u ng=2    $ 50 uA cascode branch, sets fold node near 0.3 V
+XM3p  fp   vbn  vss  vss sg13_lv_nmos w=74.4u l=1u  ng=8    $ 8 units, pair 157 + injector 66 + cascode 70
+XM3n  fn   vbn  vss  vss sg13_lv_nmos w=74.4u l=1u  ng=8
+XM5p  op   vbnc fp   vss sg13_lv_nmos w=10u  l=0.5u ng=2    $ 70 uA cascode branch, sets fold node near 0.3 V
 XM5n  on   vbnc fn   vss sg13_lv_nmos w=10u  l=0.5u ng=2
 
 * ------------------------------------------------------------------------------
@@ -36,14 +47,13 @@ XM6n  on   vbp  vdd  vdd sg13_lv_pmos w=25.5u l=1u  ng=3
 * unbounded injector lets a start from the rails latch the CM loop with the
 * fold nodes at vdd. The mirror outputs also keep the fold nodes at high
 * impedance, where a source-follower injector would shunt them.
-XMjt  jt   vbn   jts  vss sg13_lv_nmos w=9.3u l=1u   ng=1    $ 19 uA, two sink units in series track the sinks
-XMjs  jts  vbn   vss  vss sg13_lv_nmos w=9.3u l=1u   ng=1
-XMja  vinj vcmfb jt   vss sg13_lv_nmos w=15u  l=1u   ng=2    $ weak inversion at 10 uA for gm/ID near 22
-XMjb  jd   vcmb  jt   vss sg13_lv_nmos w=15u  l=1u   ng=2    $ reference side
-XMdd  jd   jd    vdd  vdd sg13_lv_pmos w=6u   l=1u   ng=1    $ dummy diode gives XMjb the drain voltage of XMja
-XMd   vinj vinj  vdd  vdd sg13_lv_pmos w=6u   l=1u   ng=1    $ mirror input, 1:3.3 into each fold node
-XM4p  fp   vinj  vdd  vdd sg13_lv_pmos w=20u  l=1u   ng=4    $ 31 uA nominal, 63 uA at most, 0.7 mS from vcmfb
-XM4n  fn   vinj  vdd  vdd sg13_lv_pmos w=20u  l=1u   ng=4
+XMjt  jt   vbn   vss  vss sg13_lv_nmos w=9.3u l=1u   ng=1    $ 37 uA, one sink unit tracks the sinks
+XMja  vinj vcmfb jt   vss sg13_lv_nmos w=30u  l=1u   ng=4    $ weak inversion at 18 uA for gm/ID near 22
+XMjb  jd   vcmb  jt   vss sg13_lv_nmos w=30u  l=1u   ng=4    $ reference side
+XMdd  jd   jd    vdd  vdd sg13_lv_pmos w=12u  l=1u   ng=2    $ dummy diode gives XMjb the drain voltage of XMja
+XMd   vinj vinj  vdd  vdd sg13_lv_pmos w=12u  l=1u   ng=2    $ mirror input, 1:3.3 into each fold node
+XM4p  fp   vinj  vdd  vdd sg13_lv_pmos w=40u  l=1u   ng=8    $ 61 uA nominal, 122 uA at most, 1.4 mS from vcmfb
+XM4n  fn   vinj  vdd  vdd sg13_lv_pmos w=40u  l=1u   ng=8
 
 * ------------------------------------------------------------------------------
 * Output stage and compensation
@@ -65,8 +75,8 @@ Cwfn  fn   vss 10f
 Cwop  op   vss 10f
 Cwon  on   vss 10f
 Cwtl  tail vss 15f
-Cwjt  jt   vss 5f
-Cwvi  vinj vss 5f
+Cwjt  jt   vss 8f
+Cwvi  vinj vss 8f
 Cwjd  jd   vss 3f
 Cwxp  outp vss 20f
 Cwxn  outn vss 20f

@@ -1,0 +1,100 @@
+==================================
+Bhasel sample-and-hold, datasheet
+==================================
+
+1. Description
+==============
+
+Bhasel is a fully differential reset-opamp sample-and-hold for the 10-bit ADC
+of a low-power microcontroller on IHP SG13G2. It samples a 0.8 Vpp
+differential input at 10 MS/s and holds it for the ADC, whose input is 0.5 pF
+on each side. The output common mode is 0.40 V in both phases. It is held by
+a virtual-ground CMFB, which compares the input pair's tail node with that of
+a replica pair whose gates are at ground and steers bounded current
+injectors into the opamp's fold nodes.
+
+Every figure in this datasheet comes from the schematic with estimated wire
+loads, simulated by the sign-off benches named beside it. No layout has been
+drawn yet.
+
+2. Pins
+=======
+
+The top cell bhasel has the pins in the table below.
+
+============  =========  ==================================================
+Pin           Direction  Function
+============  =========  ==================================================
+vdd, vss      supply     1.2 V core rail and ground
+inp, inn      input      differential input, common mode -0.05 V to 0.35 V
+outp, outn    output     held output to the ADC, common mode 0.40 V
+clk           input      10 MHz clock, hold phase while clk is low
+iref          input      10 uA reference current into the NMOS reference
+test_short    input      both C1 input plates take inp, input-short test
+test_hold     input      freezes the S/H in hold, synchronised to clk
+test_en       input      connects the selected node to the pad
+test_sel0/1   input      selects outp, outn, tail or tail_ref
+pad           analog     core side of the analog pad
+============  =========  ==================================================
+
+3. Operation
+============
+
+In ph1 the input is sampled on C1 against ground, Cf is charged between
+ground and the output, and the opamp is closed in unity gain through the
+level-shift capacitor C2, so the output rests at V2 above the virtual
+ground. The early phase ph1e opens S2 and S3 before S1 and the reset loop
+open, which freezes the sampled charge. In ph2 the bottom plates of C1 and
+Cf join the virtual ground, the two C1 input plates are shorted together,
+and C2 is recharged to V2. The differential charge of C1 moves onto Cf,
+and the output common mode is V2 plus three times the virtual-ground common
+mode in both phases.
+
+The capacitors and main currents of the first circuit are given in the
+table below.
+
+==========================  =========  ==================================
+Item                        Value      Note
+==========================  =========  ==================================
+C1, Cf                      4.0 pF     each side
+C2                          8.0 pF     each side
+Cc                          4.0 pF     Miller capacitor with Rz
+Tail                        314 uA     pair at gm/ID 16
+Cascode branch              70 uA      each side
+Output stage                113 uA     each side
+CM injector                 31 uA      each side, 63 uA at most
+V2                          0.40 V     50 uA into 8 kohm, 2 pF decoupling
+==========================  =========  ==================================
+
+4. Test access
+==============
+
+The test inputs are driven by the SystemVerilog controller, which is not
+built yet. In input-short both C1 input plates take inp, so the held
+differential output is the offset. test_hold freezes the part in hold on a
+falling clk edge, and the mux then puts the selected node on the pad through
+a transmission gate of about 600 ohm at the slow corner. Both outputs are
+read after equal dwells in hold, so hold droop cancels from their
+difference.
+
+5. Characteristics
+==================
+
+The table of results in the README is the datasheet's table of
+characteristics, from the last whole sign-off run. The curves below come
+from the same run folders and were drawn by tools/plots.py.
+
+.. figure:: tone_spectrum.png
+
+   Spectrum of the 64 hold samples of a full-scale 31/64 fs tone, tone
+   bench, typical corner, schematic.
+
+.. figure:: settle.png
+
+   Outputs with full-scale steps of both signs and long holds, settle bench,
+   typical corner, schematic.
+
+.. figure:: startup.png
+
+   Output common mode after power-up with the outputs released from vdd and
+   from vss, startup bench, typical corner, schematic.
