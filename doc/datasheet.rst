@@ -62,7 +62,7 @@ Cc                          4.0 pF     Miller capacitor with Rz
 Tail                        314 uA     pair at gm/ID 16
 Cascode branch              70 uA      each side
 Output stage                113 uA     each side
-CM injector                 31 uA      each side, 63 uA at most
+CM injector                 61 uA      each side, 122 uA at most
 V2                          0.40 V     50 uA into 8 kohm, 2 pF decoupling
 ==========================  =========  ==================================
 

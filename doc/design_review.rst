@@ -42,7 +42,7 @@ built yet.
        CM.
      - high
      - References are stacks of the units they feed, with 2 to 3.3 times the WL
-       of their largest output. Injector gm about 0.7 mS.
+       of their largest output. Injector gm about 1.4 mS.
      - Row hold_cm_mismatch (20 samples). The 300-sample cm run outside CI has
        not been run, and stands as cm_300_samples in signoff/pending.
    * - R4
@@ -119,7 +119,8 @@ the circuit as built, as the table below shows.
      - A start that leaves the CM loop latched near 1.1 V settles quickly to
        the wrong level, and the cycle count passes it.
      - Held for the plan, and seen in the first circuit (failures list,
-       section 1.2). The injectors are now bounded.
+       section 1.2). The injectors are now bounded, and an input CM clamp
+       breaks the latch (section 1.10).
      - Project row startup_level, the final hold CM from each rail within
        60 mV of 0.40 V.
    * - S3
@@ -141,5 +142,10 @@ simulation.
 - The replica pair is 1/24 of the input pair, a whole number of tail units.
 - Cc is 4 pF and the cascode branch 70 uA, for the settling figure.
 - The output stage runs at 113 uA, enough for 80 degrees in hold.
-- The injector is a bounded differential pair with a PMOS mirror.
+- The injector is a bounded differential pair with a PMOS mirror, at
+  61 uA per side and 1.4 mS, and the sinks carry eight units.
+- An input CM clamp carries the tail into the fold nodes when both gates
+  rise above V2, which breaks the start-up latch at slow_cold.
+- A start-up kick pulls vbp down at power-up.
+- The vbnc and vcmb legs run at 12.5 uA, for the power limit.
 - V2 is 50 uA into 8 kohm with 2 pF of decoupling.

@@ -79,7 +79,62 @@ was raised to 70 uA and Cc lowered to 4 pF, and the loop bench still shows
 80 degrees of phase margin in hold. The settle bench now gives 0.055 mV at
 typical.
 
-1.9 Noise estimate above the limit
+1.9 Output CM off at fast_hot
+----------------------------
+
+The first whole sign-off run gave a hold output CM 147 mV low at fast_hot
+(cm bench), and the low output then clipped near 40 mV, which put the
+settling error at 5.6 mV. At that corner the PMOS currents rise about 5 %
+against the NMOS sinks, because the tail and the loads see more
+source-drain voltage while the sinks see less drain voltage than their
+references. The fold nodes then needed 23 uA less injection per side,
+which the 0.7 mS injector reached only with the virtual ground 50 to
+140 mV low. The injector now runs at twice the current (61 uA nominal,
+122 uA at most, 1.4 mS) from one sink unit, and the sinks gained a unit.
+A hand run of the cm deck at fast_hot then gave -25 to -37 mV.
+
+1.10 CM latch at slow_cold
+--------------------------
+
+In the same run the startup bench ended with the output CM near 0.94 V at
+slow_cold from both rails. With the outputs high, the virtual ground in
+reset sits above the pair's input range, the pair is cut off, and the
+bounded injector cannot replace its current in the fold nodes. An input
+CM clamp (two PMOS from the tail into the fold nodes, gates at V2) now
+carries the tail into the fold nodes whenever both gates rise above V2.
+In a hand run of the startup deck at slow_cold the CM then came down to
+0.45 V, though only after about 17 holds.
+
+1.11 Slow bias start
+--------------------
+
+At power-up vbp took about 400 ns to settle, because the 10 uA copy stack
+charges some 7 pF of PMOS gates, and V2 and the output CM followed it. A
+start-up kick (a one-unit sense device, a weak pull-down and an inverter
+driving a pull-down on vbp) now brings vbp near its level within 60 ns.
+The start at slow_cold remains slow, and the startup row stays pending.
+
+1.12 Transmission-gate S4 tried for the start
+----------------------------------------------
+
+At slow_cold the NMOS S4 is off for outputs above about 0.55 V, so after a
+start with the outputs high the reset loop stays open until they come
+down. A PMOS half on S4, with a clamp four times wider, was tried in a
+hand run of the startup deck at slow_cold. The reset loop then held the
+virtual ground near 0.52 V, the clamp lifted the tail to 0.93 V, the tail
+source ran out of drain voltage, and the output CM stayed at 1.04 V for
+1.2 us. Both changes were taken back. A start-up aid that holds the
+outputs low until the bias has settled is the next step.
+
+1.13 Power over the limit
+-------------------------
+
+The larger injector raised the typical power to 1.217 mW against 1.2 mW
+(tone bench, signoff sim). The vbnc and vcmb legs now run at 12.5 uA
+instead of 25 uA, as two tail units in series into devices of half the
+width, which keeps every level at its former current density.
+
+1.14 Noise estimate above the limit
 ----------------------------------
 
 The noise bench gives 276 uV at slow, 85 C, against 150 uV. The sampled
@@ -136,7 +191,18 @@ broken at the opamp inputs, with 30 Mohm and 100 Mohm DC paths whose
 corners lie below 20 kHz, and the CM loop is driven through the tail
 paths.
 
-2.4 Transient start from a latched operating point
+2.4 No operating point at slow_cold
+----------------------------------
+
+ngspice found no operating point of the whole circuit at slow_cold with
+reltol=1e-4, and the tone, settle, cm and padread runs at that corner gave
+no value in the first whole sign-off run. At reltol=1e-3 source stepping
+converges. Every bench now runs at 1e-3. The tone bench at typical then
+reads a SINAD of 76.5 dB instead of 79.4 dB (hand runs of the same deck),
+so the simulator's own error is about 3 dB at that level, far inside the
+limits.
+
+2.5 Transient start from a latched operating point
 --------------------------------------------------
 
 The DC solution of the whole circuit has both outputs near 1.19 V, and a
