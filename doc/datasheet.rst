@@ -1,6 +1,6 @@
-==================================
+=================================
 Bhasel sample-and-hold, datasheet
-==================================
+=================================
 
 1. Description
 ==============

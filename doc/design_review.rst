@@ -1,6 +1,6 @@
-===================
+====================
 Bhasel design review
-===================
+====================
 
 1. Findings on the plan
 =======================

@@ -1,6 +1,6 @@
-=====================
+======================
 Bhasel design failures
-=====================
+======================
 
 Each design failure met while building the first circuit is listed below
 with its cause and its fix. Figures come from schematic runs, and each entry
@@ -76,11 +76,11 @@ The first whole-circuit settle run gave 2.95 mV error after the positive
 step and 1.25 mV after the negative one at typical, against 1 mV. The
 falling output slewed on the 55 uA cascode branch into 5 pF. The branch
 was raised to 70 uA and Cc lowered to 4 pF, and the loop bench still shows
-80 degrees of phase margin in hold. The settle bench now gives 0.055 mV at
-typical.
+80 degrees of phase margin in hold. The settle bench now gives 0.20 mV at
+typical and 0.67 mV at fast_hot in the whole sign-off run.
 
 1.9 Output CM off at fast_hot
-----------------------------
+-----------------------------
 
 The first whole sign-off run gave a hold output CM 147 mV low at fast_hot
 (cm bench), and the low output then clipped near 40 mV, which put the
@@ -115,7 +115,7 @@ driving a pull-down on vbp) now brings vbp near its level within 60 ns.
 The start at slow_cold remains slow, and the startup row stays pending.
 
 1.12 Transmission-gate S4 tried for the start
-----------------------------------------------
+---------------------------------------------
 
 At slow_cold the NMOS S4 is off for outputs above about 0.55 V, so after a
 start with the outputs high the reset loop stays open until they come
@@ -123,7 +123,10 @@ down. A PMOS half on S4, with a clamp four times wider, was tried in a
 hand run of the startup deck at slow_cold. The reset loop then held the
 virtual ground near 0.52 V, the clamp lifted the tail to 0.93 V, the tail
 source ran out of drain voltage, and the output CM stayed at 1.04 V for
-1.2 us. Both changes were taken back. A start-up aid that holds the
+1.2 us. A second try put the clamp gates at half of V2, from a tap on the
+V2 resistor, with the same PMOS half on S4. The tail then sat at 0.88 V in
+reset, and the output CM fell only about 13 mV each cycle, from 1.07 V to
+0.92 V in 1.1 us. Both tries were taken back. A start-up aid that holds the
 outputs low until the bias has settled is the next step.
 
 1.13 Power over the limit
@@ -135,25 +138,25 @@ instead of 25 uA, as two tail units in series into devices of half the
 width, which keeps every level at its former current density.
 
 1.14 Noise estimate above the limit
-----------------------------------
+-----------------------------------
 
-The noise bench gives 276 uV at slow, 85 C, against 150 uV. The sampled
+The noise bench gives 281 uV at slow, 85 C, against 150 uV. The sampled
 kT/C of C1, Cf and C2 is 71 uV as budgeted. The opamp terms are larger
 than the budget. About half of the hold-phase output noise lies above
 300 MHz, from the channel resistance of S6, S7 and S8 and from the output
 device, seen on the 0.5 pF ADC load once the loop gain is gone. The bench
 also integrates the reset-phase output noise to 10 GHz, though Cf samples
 it through S3, whose 1 kohm with Cf limits that band to about 40 MHz. The
-attempts so far are listed in the table below, which is introduced here
-because the row stays pending.
+attempts so far are listed in the table below.
 
 ========================================  ==========  ==========================
 Attempt                                   Noise (uV)  Run
 ========================================  ==========  ==========================
 First sizing                              292         noise bench, hand run
-Present sizing                            276         noise bench, signoff sim
-Present sizing, 1 pF more on each output  222         noise deck, hand run
-Present sizing, 2 pF more on each output  204         noise deck, hand run
+Second sizing                             276         noise bench, signoff sim
+Second sizing, 1 pF more on each output   222         noise deck, hand run
+Second sizing, 2 pF more on each output   204         noise deck, hand run
+Injector at twice the current             281         whole sign-off run
 ========================================  ==========  ==========================
 
 Extra output load was not kept, because it did not reach the limit and it
@@ -192,7 +195,7 @@ corners lie below 20 kHz, and the CM loop is driven through the tail
 paths.
 
 2.4 No operating point at slow_cold
-----------------------------------
+-----------------------------------
 
 ngspice found no operating point of the whole circuit at slow_cold with
 reltol=1e-4, and the tone, settle, cm and padread runs at that corner gave

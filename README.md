@@ -39,11 +39,35 @@ phases and the test decoder.
 ## Results
 
 The table below gives each row of the specification as the last whole
-sign-off run measured it (`signoff run signoff/bhasel.toml`). Every figure is
-from the schematic with estimated wire loads, none from an extracted layout
-or the model. The worst corner is named where it decides the row.
+sign-off run measured it (`signoff run signoff/bhasel.toml` on the circuit
+of this commit, with the mismatch samples at typical). Every figure is from
+the schematic with estimated wire loads, none from an extracted layout or
+the model. The noise figure is an estimate from .noise plus sampled kT/C.
 
-RESULTS_TABLE
+| Row | Limit | typical | slow_cold | fast_hot | Status |
+|---|---|---|---|---|---|
+| function_typical, SINAD (dB) | at least 58 | 75.98 | | | met |
+| function, SINAD (dB) | at least 58 | 75.98 | 26.9 | 74.5 | pending, slow_cold |
+| thd (dBc) | at most -60 | -77.1 | -27.1 | -74.7 | pending, slow_cold |
+| settling (mV) | at most 1 | 0.20 | 19.9 | 0.67 | pending, slow_cold |
+| noise, estimate (uV) | at most 150 | | 281 at 85 C | | pending |
+| hold_cm (mV) | -60 to 60 | +20 | +523 | -33 | pending, slow_cold |
+| hold_cm_mismatch, worst of 20 (mV) | -60 to 60 | +37.7 | | | met |
+| offset, mean and 3 sigma of 20 (mV) | -15 to 15 | -10.8 to +9.0 | | | met |
+| power (mW) | at most 1.2 | 1.190 | | | met |
+| pm_hold (deg) | at least 55 | 80.2 | 89.7 | no value | pending, fast_hot bench |
+| pm_reset (deg) | at least 45 | 75.4 | 76.5 | 38.2 | pending, fast_hot bench |
+| pm_cm (deg) | at least 45 | 64.0 | 79.2 | no value | pending, fast_hot bench |
+| startup (cycles) | at most 10 | 18 | 20 | 8 | pending |
+| startup_level, project row (mV) | -60 to 60 | +12 | +498 | -28 | pending, slow_cold |
+| pad_reading (mV) | at most 1 | 0.00005 | 0.072 | 0.00007 | met |
+| thd_typical, stretch (dBc) | at most -66 | -77.1 | | | met |
+
+At slow_cold the benches start from a DC state with both outputs near vdd,
+and the output CM has not recovered when the measurement begins, which
+accounts for every slow_cold miss but noise. The loop bench finds no valid
+operating point at fast_hot. The model, the test controller and its flow
+are not built yet, and their rows stand in signoff/pending.
 
 Rows not met stand in signoff/pending with their best figure and the reason,
 together with every part not built yet.
