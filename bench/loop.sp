@@ -54,20 +54,22 @@ Vcomn  brn    gnn  dc 0 ac {cmag/2}
 * Operating point of the floating nodes
 * ------------------------------------------------------------------------------
 * The capacitors leave the output level, the virtual ground and vcmfb
-* undefined at DC. Resistors of 30 to 100 Mohm set them, with corners
-* below 20 kHz against the loop capacitors, far under the crossovers. The
+* undefined at DC. Resistors of 3 to 100 Mohm set them, with corners
+* below 20 kHz against the loop capacitors, far under the crossovers.
+* Larger ones let the switch leakage at fast_hot move the virtual ground
+* by tens of mV and push the outputs to ground. The
 * sources stand for the charge that the clocked circuit stores: the outputs
 * rest 0.40 V above the virtual ground, and vcmfb sits the replica's
 * tail_ref - vcmb away from the tail. The virtual ground is also tied to
-* ground through 30 Mohm. Without that, a state with both outputs at vdd
+* ground through 3 Mohm. Without that, a state with both outputs at vdd
 * and the pair cut off is a DC solution too, which the clocked circuit
 * leaves because each hold phase returns the virtual ground to its charge.
 Vlsp   lsp    gpn  0.4
 Vlsn   lsn    gnn  0.4
-Rdcp   outp   lsp  1e8
-Rdcn   outn   lsn  1e8
-Rgp    gpn    0    3e7
-Rgn    gnn    0    3e7
+Rdcp   outp   lsp  1e7
+Rdcn   outn   lsn  1e7
+Rgp    gpn    0    3e6
+Rgn    gnn    0    3e6
 Ecm    ecm    0    vol='v(tail) - v(tail_ref) + v(vcmb)'
 Rdcc   ecm    vcmfb 1e8
 

@@ -190,9 +190,13 @@ sub! tied to ground in the deck, each instance's substrate floated.
 
 The first loop bench, broken at the output, settled at a DC state with
 both outputs at vdd and showed a negative loop gain. The loop is now
-broken at the opamp inputs, with 30 Mohm and 100 Mohm DC paths whose
-corners lie below 20 kHz, and the CM loop is driven through the tail
-paths.
+broken at the opamp inputs, with DC paths whose corners lie below 20 kHz,
+and the CM loop is driven through the tail paths. With 30 Mohm and
+100 Mohm paths the switch leakage at fast_hot moved the virtual ground by
+tens of mV, the outputs went to ground and no crossing was found in the
+first whole sign-off runs. The paths are now 3 Mohm and 10 Mohm, and the
+loop bench gives 74.9, 64.2 and 59.1 degrees in hold, reset and CM at
+fast_hot.
 
 2.4 No operating point at slow_cold
 -----------------------------------

@@ -55,9 +55,9 @@ the model. The noise figure is an estimate from .noise plus sampled kT/C.
 | hold_cm_mismatch, worst of 20 (mV) | -60 to 60 | +37.7 | | | met |
 | offset, mean and 3 sigma of 20 (mV) | -15 to 15 | -10.8 to +9.0 | | | met |
 | power (mW) | at most 1.2 | 1.190 | | | met |
-| pm_hold (deg) | at least 55 | 80.2 | 89.7 | no value | pending, fast_hot bench |
-| pm_reset (deg) | at least 45 | 75.4 | 76.5 | 38.2 | pending, fast_hot bench |
-| pm_cm (deg) | at least 45 | 64.0 | 79.2 | no value | pending, fast_hot bench |
+| pm_hold (deg) | at least 55 | 80.9 | 89.7 | 74.9 | met |
+| pm_reset (deg) | at least 45 | 75.6 | 75.7 | 64.2 | met |
+| pm_cm (deg) | at least 45 | 64.2 | 79.3 | 59.1 | met |
 | startup (cycles) | at most 10 | 18 | 20 | 8 | pending |
 | startup_level, project row (mV) | -60 to 60 | +12 | +498 | -28 | pending, slow_cold |
 | pad_reading (mV) | at most 1 | 0.00005 | 0.072 | 0.00007 | met |
@@ -65,8 +65,7 @@ the model. The noise figure is an estimate from .noise plus sampled kT/C.
 
 At slow_cold the benches start from a DC state with both outputs near vdd,
 and the output CM has not recovered when the measurement begins, which
-accounts for every slow_cold miss but noise. The loop bench finds no valid
-operating point at fast_hot. The model, the test controller and its flow
+accounts for every slow_cold miss but noise. The model, the test controller and its flow
 are not built yet, and their rows stand in signoff/pending.
 
 Rows not met stand in signoff/pending with their best figure and the reason,
