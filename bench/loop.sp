@@ -2,6 +2,8 @@ Bhasel loop bench: differential and common-mode loop gains in hold and reset
 * ==============================================================================
 * loop.sp : phase margins of the hold, reset and CM loops
 * ==============================================================================
+.include bench/padstandin.spice
+
 * Each loop is taken on its own copy of the circuit, held in one phase, so
 * that one operating point and one AC run serve all three. The opamp's
 * inputs are broken by voltage sources in series with the gates, where the
@@ -75,9 +77,7 @@ Rdcc   ecm    vcmfb 1e8
 
 Cadcp  outp   0  0.5p
 Cadcn  outn   0  0.5p
-XRpad  padcore pad    sub! rppd w=1u l=2u
-Cpad   pad    0  250f
-Cpadc  padcore 0 4f
+Xpad   padcore pad    padstandin
 Rtest  pad    0  10meg
 Ctest  pad    0  10p
 .ends loopcopy

@@ -2,6 +2,8 @@ Bhasel noise bench: output noise in hold and reset plus sampled kT/C
 * ==============================================================================
 * noise.sp : input-referred noise estimate
 * ==============================================================================
+.include bench/padstandin.spice
+
 * The figure is an estimate. The circuit is held in each phase in turn and
 * .noise gives the differential output noise of hold and of reset. The
 * sampled kT/C of C1, Cf and C2 is added, with C1 read from the input
@@ -81,12 +83,7 @@ Cadcp  outp   0  0.5p
 Cadcn  outn   0  0.5p
 .global sub!
 Vsub   sub!   0  0
-* signoff takes kit cells from the standard-cell netlist alone, so the kit's
-* sg13g2_IOPadAnalog is stood in for by its series resistor and junction load.
-* bench/padcell.sp compares the two.
-XRpad  padcore pad    sub! rppd w=1u l=2u
-Cpad   pad    0  250f
-Cpadc  padcore 0 4f
+Xpad   padcore pad    padstandin
 Rtest  pad    0  10meg
 Ctest  pad    0  10p
 

@@ -8,6 +8,7 @@ Bhasel padcell bench: the kit's analog pad against the benches' stand-in
 * step when the mux first drives the pad, so the two are compared at the
 * operating point and in AC.
 .include circuit/testmux.spice
+.include bench/padstandin.spice
 
 * ------------------------------------------------------------------------------
 * Supplies and levels
@@ -56,18 +57,10 @@ Xmuxs0 vdd 0 outp outn tail tail_ref on off off cores0 testmux
 Xmuxs1 vdd 0 outp outn tail tail_ref on on  off cores1 testmux
 Xmuxs2 vdd 0 outp outn tail tail_ref on off on  cores2 testmux
 Xmuxs3 vdd 0 outp outn tail tail_ref on on  on  cores3 testmux
-XRp0   cores0 pads0  sub! rppd w=1u l=2u
-XRp1   cores1 pads1  sub! rppd w=1u l=2u
-XRp2   cores2 pads2  sub! rppd w=1u l=2u
-XRp3   cores3 pads3  sub! rppd w=1u l=2u
-Cps0   pads0  0  250f
-Cps1   pads1  0  250f
-Cps2   pads2  0  250f
-Cps3   pads3  0  250f
-Ccs0   cores0 0  4f
-Ccs1   cores1 0  4f
-Ccs2   cores2 0  4f
-Ccs3   cores3 0  4f
+Xps0   cores0 pads0  padstandin
+Xps1   cores1 pads1  padstandin
+Xps2   cores2 pads2  padstandin
+Xps3   cores3 pads3  padstandin
 Rts0   pads0  0  10meg
 Rts1   pads1  0  10meg
 Rts2   pads2  0  10meg

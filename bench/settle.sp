@@ -4,6 +4,7 @@ Bhasel settle bench: full-scale steps into long holds, both polarities
 * ==============================================================================
 .include circuit/core.spice
 .include circuit/bhasel.spice
+.include bench/padstandin.spice
 
 .param fs   = 10e6
 .param vicm = 0.15
@@ -49,14 +50,9 @@ Xsel1  sel1   tlow        vdrv 0 sg13g2_buf_1
 Xdut   vdd 0 inp inn outp outn clk iref short hold en sel0 sel1 padcore bhasel
 Cadcp  outp   0  0.5p
 Cadcn  outn   0  0.5p
-* signoff takes kit cells from the standard-cell netlist alone, so the kit's
-* sg13g2_IOPadAnalog is stood in for by its series resistor and junction load.
-* bench/padcell.sp compares the two.
 .global sub!
 Vsub   sub!   0  0
-XRpad  padcore pad    sub! rppd w=1u l=2u
-Cpad   pad    0  250f
-Cpadc  padcore 0 4f
+Xpad   padcore pad    padstandin
 Rtest  pad    0  10meg
 Ctest  pad    0  10p
 

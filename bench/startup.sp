@@ -4,6 +4,7 @@ Bhasel startup bench: power-up with the outputs held at either rail
 * ==============================================================================
 .include circuit/core.spice
 .include circuit/bhasel.spice
+.include bench/padstandin.spice
 
 .param fs     = 10e6
 .param fin    = {31/64*fs}
@@ -60,14 +61,9 @@ Vrel   relc   0  pwl(0 1 100n 1 100.2n 0)
 Sclp   outp   railv relc 0 clamp
 Scln   outn   railv relc 0 clamp
 .model clamp sw vt=0.5 vh=0.1 ron=10 roff=1e12
-* signoff takes kit cells from the standard-cell netlist alone, so the kit's
-* sg13g2_IOPadAnalog is stood in for by its series resistor and junction load.
-* bench/padcell.sp compares the two.
 .global sub!
 Vsub   sub!   0  0
-XRpad  padcore pad    sub! rppd w=1u l=2u
-Cpad   pad    0  250f
-Cpadc  padcore 0 4f
+Xpad   padcore pad    padstandin
 Rtest  pad    0  10meg
 Ctest  pad    0  10p
 

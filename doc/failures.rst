@@ -172,8 +172,9 @@ across Cf rather than at the output, and to budget the hold switches.
 signoff looks for kit cells in the standard-cell netlist alone, and stops
 on sg13g2_IOPadAnalog. The benches load the mux with the pad's series
 resistor (rppd, 1 um by 2 um) and its junction load (250 fF on the pad,
-4 fF on the core side) instead. The deck bench/padcell.sp puts the kit's
-cell and the stand-in side by side, and tests/test_padcell.py holds the
+4 fF on the core side) instead, one subcircuit in bench/padstandin.spice.
+The deck bench/padcell.sp puts the kit's cell and that same subcircuit side
+by side, and tests/test_padcell.py holds the
 pad voltages within 20 uV and the 10 MHz response within 1 % at every
 corner. The kit's pad clamps also stall the ngspice time step when the mux
 first drives the pad on a sharp edge, so that deck compares the two at the

@@ -57,7 +57,7 @@ def run_deck(corner, folder):
     if not ngspice:
         raise RuntimeError("ngspice is not on PATH")
     deck = (ROOT / "bench/padcell.sp").read_text().split("\n", 1)[1]
-    deck = deck.replace(".include circuit/", f".include {ROOT}/circuit/")
+    deck = re.sub(r"(?m)^\.include (\S+)", lambda match: f".include {ROOT / match[1]}", deck)
     (folder / "padcell.sp").write_text(header(corner, kit) + deck)
     shutil.copy(Path(kit) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
     environment = dict(os.environ, PDK="ihp-sg13g2")
