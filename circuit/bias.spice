@@ -48,10 +48,10 @@ XMp0j p0j  vbp  vdd  vdd sg13_lv_pmos w=38u   l=1u ng=4
 * Start-up kick
 * ------------------------------------------------------------------------------
 * The 10 uA copy stack alone takes about 400 ns to pull vbp down across the
-* PMOS gates at power-up. While a one-unit sense device still gives less
-* than its weak pull-down, the inverter turns on a pull-down on vbp. The
-* kick ends with vbp some 70 mV short of its final level and is off in
-* normal operation.
+* PMOS gates at power-up. While a small sense device on vbp still gives
+* less than its weak pull-down, the inverter turns on a pull-down on vbp.
+* The kick ends with vbp still short of its final level, about 120 mV at
+* slow_cold in a hand run, and is off in normal operation.
 XMs1  sns  vbp  vdd  vdd sg13_lv_pmos w=1u    l=1u         $ 2.6 uA when vbp is settled
 XMs2  sns  iref vss  vss sg13_lv_nmos w=1u    l=4u         $ about 0.9 uA, a third of the sense current
 Xsinv kick sns                vdd vss sg13g2_inv_1

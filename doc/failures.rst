@@ -110,9 +110,10 @@ In a hand run of the startup deck at slow_cold the CM then came down to
 
 At power-up vbp took about 400 ns to settle, because the 10 uA copy stack
 charges some 7 pF of PMOS gates, and V2 and the output CM followed it. A
-start-up kick (a one-unit sense device, a weak pull-down and an inverter
-driving a pull-down on vbp) now brings vbp near its level within 60 ns.
-The start at slow_cold remains slow, and the startup row stays pending.
+start-up kick (a small sense device, a weak pull-down and an inverter
+driving a pull-down on vbp) now brings vbp within about 120 mV of its level
+in 60 ns at slow_cold (hand run). The start at slow_cold remains slow, and
+the startup row stays pending.
 
 1.12 Transmission-gate S4 tried for the start
 ---------------------------------------------
