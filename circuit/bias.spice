@@ -53,7 +53,7 @@ XMp0j p0j  vbp  vdd  vdd sg13_lv_pmos w=38u   l=1u ng=4
 * The kick ends with vbp still short of its final level, about 120 mV at
 * slow_cold in a hand run, and is off in normal operation.
 XMs1  sns  vbp  vdd  vdd sg13_lv_pmos w=1u    l=1u         $ 2.6 uA when vbp is settled
-XMs2  sns  iref vss  vss sg13_lv_nmos w=1u    l=4u         $ about 0.9 uA, a third of the sense current
+XMs2  sns  iref vss  vss sg13_lv_nmos w=1.45u l=4u         $ about 0.9 uA, a third of the sense current
 Xsinv kick sns                vdd vss sg13g2_inv_1
 XMsk  vbp  kick vss  vss sg13_lv_nmos w=2u    l=0.13u      $ pulls vbp down in a few ns
 Cwsn  sns  vss  2f
@@ -63,12 +63,12 @@ Cwsn  sns  vss  2f
 * ------------------------------------------------------------------------------
 XMp2  vbnc vbp  p2s  vdd sg13_lv_pmos w=9.5u  l=1u         $ two tail units in series, 12.5 uA
 XMp2s p2s  vbp  vdd  vdd sg13_lv_pmos w=9.5u  l=1u
-XMc5  vbnc vbnc ncs  vss sg13_lv_nmos w=1.65u l=0.5u       $ cascode at its density, one VGS above the fold level
+XMc5  vbnc vbnc ncs  vss sg13_lv_nmos w=3.3u  l=0.5u       $ cascode at its density, one VGS above the fold level
 XMc3  ncs  ncs  vss  vss sg13_lv_nmos w=9.3u  l=1u         $ a sink unit at a third of its density sets the fold level
 XMp3  vcmb vbp  p3s  vdd sg13_lv_pmos w=9.5u  l=1u         $ two tail units in series, 12.5 uA
 XMp3s p3s  vbp  vdd  vdd sg13_lv_pmos w=9.5u  l=1u
-XMnb  vcmb vcmb cms  vss sg13_lv_nmos w=7.5u  l=1u         $ injector device at 2.7 times its density
-XMns  cms  cms  vss  vss sg13_lv_nmos w=4.65u l=1u         $ stands for the injector tail's level
+XMnb  vcmb vcmb cms  vss sg13_lv_nmos w=22.5u l=1u ng=3  $ injector device at its own density
+XMns  cms  vcmb vss  vss sg13_lv_nmos w=1u l=1u         $ in triode, sets the injector tail's level
 
 * ------------------------------------------------------------------------------
 * V2 level shift

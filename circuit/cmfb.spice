@@ -30,22 +30,13 @@ XCs   st    sb    cap_cmim w=25.8u l=25.8u                       $ Cs = Ccm, so 
 * outputs at vdd after a start from the rails. The NMOS of the tail-side
 * gates are long, so the reverse short-channel effect puts their threshold
 * near 0.25 V and they keep their overdrive at slow_cold.
-XS1n  st    ph1  tail     vss sg13_lv_nmos w=1u   l=1u           $ Cs to tail in ph1
-XS1p  st    ph1b tail     vdd sg13_lv_pmos w=1u   l=0.3u
-XS2n  st    ph2  tail_ref vss sg13_lv_nmos w=1u   l=1u           $ Cs to tail_ref in ph2
-XS2p  st    ph2b tail_ref vdd sg13_lv_pmos w=1u   l=0.3u
-XS3n  sb    ph1  vcmfb    vss sg13_lv_nmos w=0.5u l=0.13u        $ Cs to vcmfb in ph1
-XS3p  sb    ph1b vcmfb    vdd sg13_lv_pmos w=1u   l=0.13u        $ PMOS twice as wide to cancel the NMOS charge
-XS4n  sb    ph2  vcmb     vss sg13_lv_nmos w=0.5u l=0.13u        $ Cs to vcmb in ph2
-XS4p  sb    ph2b vcmb     vdd sg13_lv_pmos w=1u   l=0.13u
-
-* ------------------------------------------------------------------------------
-* Wire estimates
-* ------------------------------------------------------------------------------
-Cwst  st       vss 3f
-Cwsb  sb       vss 3f
-Cwtr  tail_ref vss 5f
-Cwrs  rs       vss 2f
-Cwcm  vcmfb    vss 5f
+XS1n  st    ph1  tail     vss sg13_lv_nmos w=4u   l=1u           $ Cs to tail in ph1
+XS1p  st    ph1b tail     vdd sg13_lv_pmos w=4u   l=0.3u
+XS2n  st    ph2  tail_ref vss sg13_lv_nmos w=4u   l=1u           $ Cs to tail_ref in ph2
+XS2p  st    ph2b tail_ref vdd sg13_lv_pmos w=4u   l=0.3u
+XS3n  sb    ph1  vcmfb    vss sg13_lv_nmos w=2u   l=0.13u        $ Cs to vcmfb in ph1
+XS3p  sb    ph1b vcmfb    vdd sg13_lv_pmos w=4u   l=0.13u        $ PMOS twice as wide to cancel the NMOS charge
+XS4n  sb    ph2  vcmb     vss sg13_lv_nmos w=2u   l=0.13u        $ Cs to vcmb in ph2
+XS4p  sb    ph2b vcmb     vdd sg13_lv_pmos w=4u   l=0.13u
 
 .ends cmfb

@@ -30,8 +30,8 @@ XMkn  fn   v2   tail vdd sg13_lv_pmos w=20u  l=0.3u ng=2
 * ------------------------------------------------------------------------------
 XM3p  fp   vbn  vss  vss sg13_lv_nmos w=74.4u l=1u  ng=8    $ 8 units, pair 157 + injector 66 + cascode 70
 XM3n  fn   vbn  vss  vss sg13_lv_nmos w=74.4u l=1u  ng=8
-XM5p  op   vbnc fp   vss sg13_lv_nmos w=10u  l=0.5u ng=2    $ 70 uA cascode branch, sets fold node near 0.3 V
-XM5n  on   vbnc fn   vss sg13_lv_nmos w=10u  l=0.5u ng=2
+XM5p  op   vbnc fp   vss sg13_lv_nmos w=20u  l=0.5u ng=4    $ 70 uA cascode branch, sets fold node near 0.3 V
+XM5n  on   vbnc fn   vss sg13_lv_nmos w=20u  l=0.5u ng=4
 
 * ------------------------------------------------------------------------------
 * PMOS loads
@@ -52,8 +52,8 @@ XMja  vinj vcmfb jt   vss sg13_lv_nmos w=30u  l=1u   ng=4    $ weak inversion at
 XMjb  jd   vcmb  jt   vss sg13_lv_nmos w=30u  l=1u   ng=4    $ reference side
 XMdd  jd   jd    vdd  vdd sg13_lv_pmos w=12u  l=1u   ng=2    $ dummy diode gives XMjb the drain voltage of XMja
 XMd   vinj vinj  vdd  vdd sg13_lv_pmos w=12u  l=1u   ng=2    $ mirror input, 1:3.3 into each fold node
-XM4p  fp   vinj  vdd  vdd sg13_lv_pmos w=40u  l=1u   ng=8    $ 61 uA nominal, 122 uA at most, 1.4 mS from vcmfb
-XM4n  fn   vinj  vdd  vdd sg13_lv_pmos w=40u  l=1u   ng=8
+XM4p  fp   vinj  vdd  vdd sg13_lv_pmos w=42u  l=1u   ng=8    $ 61 uA nominal, 122 uA at most, 1.4 mS from vcmfb
+XM4n  fn   vinj  vdd  vdd sg13_lv_pmos w=42u  l=1u   ng=8
 
 * ------------------------------------------------------------------------------
 * Output stage and compensation
@@ -66,19 +66,5 @@ XCcp  op   zp   cap_cmim w=51.6u l=51.6u                    $ Cc 4 pF, hold cros
 XCcn  on   zn   cap_cmim w=51.6u l=51.6u
 XRzp  zp   outp vss rppd w=2u l=5.4u                        $ Rz places the zero on the output pole
 XRzn  zn   outn vss rppd w=2u l=5.4u
-
-* ------------------------------------------------------------------------------
-* Wire estimates
-* ------------------------------------------------------------------------------
-Cwfp  fp   vss 10f
-Cwfn  fn   vss 10f
-Cwop  op   vss 10f
-Cwon  on   vss 10f
-Cwtl  tail vss 15f
-Cwjt  jt   vss 8f
-Cwvi  vinj vss 8f
-Cwjd  jd   vss 3f
-Cwxp  outp vss 20f
-Cwxn  outn vss 20f
 
 .ends ota
