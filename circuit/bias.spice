@@ -50,10 +50,11 @@ XMp0j p0j  vbp  vdd  vdd sg13_lv_pmos w=38u   l=1u ng=4
 * The 10 uA copy stack alone takes about 400 ns to pull vbp down across the
 * PMOS gates at power-up. While a small sense device on vbp still gives
 * less than its weak pull-down, the inverter turns on a pull-down on vbp.
-* The kick ends with vbp still short of its final level, about 120 mV at
-* slow_cold in a hand run, and is off in normal operation.
+* The kick ends with vbp still short of its final level, and vbp settles
+* by about 350 ns at slow_cold in a hand run of the startup deck. It is
+* off in normal operation.
 XMs1  sns  vbp  vdd  vdd sg13_lv_pmos w=1u    l=1u         $ 2.6 uA when vbp is settled
-XMs2  sns  iref vss  vss sg13_lv_nmos w=1.45u l=4u         $ about 0.9 uA, a third of the sense current
+XMs2  sns  iref vss  vss sg13_lv_nmos w=1.45u l=4u         $ about half the sense current
 Xsinv kick sns                vdd vss sg13g2_inv_1
 XMsk  vbp  kick vss  vss sg13_lv_nmos w=2u    l=0.13u      $ pulls vbp down in a few ns
 Cwsn  sns  vss  2f
@@ -68,7 +69,7 @@ XMc3  ncs  ncs  vss  vss sg13_lv_nmos w=9.3u  l=1u         $ a sink unit at a th
 XMp3  vcmb vbp  p3s  vdd sg13_lv_pmos w=9.5u  l=1u         $ two tail units in series, 12.5 uA
 XMp3s p3s  vbp  vdd  vdd sg13_lv_pmos w=9.5u  l=1u
 XMnb  vcmb vcmb cms  vss sg13_lv_nmos w=22.5u l=1u ng=3  $ injector device at its own density
-XMns  cms  vcmb vss  vss sg13_lv_nmos w=1u l=1u         $ in triode, sets the injector tail's level
+XMns  cms  vcmb vss  vss sg13_lv_nmos w=1u    l=1u         $ triode, holds the injector tail near 0.26 V
 
 * ------------------------------------------------------------------------------
 * V2 level shift
@@ -82,8 +83,8 @@ XC2d  v2   vss  cap_cmim w=36.5u l=36.5u                    $ 2 pF decoupling
 * ------------------------------------------------------------------------------
 * Decoupling
 * ------------------------------------------------------------------------------
-XCbp  vdd  vbp  cap_cmim w=25.8u l=25.8u                    $ 1 pF
-XCbn  iref vss  cap_cmim w=25.8u l=25.8u                    $ 1 pF
+XCbp  vdd  vbp  cap_cmim w=12.9u l=12.9u                    $ 0.25 pF, small for a fast start
+XCbn  iref vss  cap_cmim w=12.9u l=12.9u                    $ 0.25 pF
 XCbc  vbnc vss  cap_cmim w=18.3u l=18.3u                    $ 0.5 pF
 XCbm  vcmb vss  cap_cmim w=18.3u l=18.3u                    $ 0.5 pF
 
