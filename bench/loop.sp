@@ -2,31 +2,40 @@ Bhasel loop bench: differential and common-mode loop gains in hold and reset
 * ==============================================================================
 * loop.sp : phase margins of the hold, reset and CM loops
 * ==============================================================================
+.include circuit/core.spice
 .include bench/padstandin.spice
+.include bench/adc.spice
+.include bench/dcnet.spice
 
-* Each loop is taken on its own copy of the circuit, held in one phase, so
-* that one operating point and one AC run serve all three. The opamp's
-* inputs are broken by voltage sources in series with the gates, where the
-* injection sees a high impedance. The CM loop is broken at the same place
-* with a common-mode injection, so it holds both CM paths through the tail:
-* the tail-node detector and the tail current source's output conductance.
+* The circuit is held in one phase and each loop is taken in its own AC
+* run. The opamp's inputs are broken by voltage sources in series with the
+* gates, where the injection sees a high impedance. The CM loop is broken
+* at the same place with a common-mode injection, so it holds both CM paths
+* through the tail: the tail-node detector and the tail current source's
+* output conductance. In reset the CM loop also sees Cs beside Ccm and a
+* feedback factor near 1.
+*
+* The output level is stepped eight times at each phase to bring the output CM
+* to its 0.40 V design level. At fast_hot the first steps start with the
+* outputs at ground, where a step moves them less than it asks.
 
 .param vicm = 0.15
+.param clkv = 0
 
 * ------------------------------------------------------------------------------
 * Supplies and reference
 * ------------------------------------------------------------------------------
 Vdd    vdd    0  {vdd}
 Vdrv   vdrv   0  {vdd}
+Iref   vdd    iref {10u*260/rsh_rppd}
 .global sub!
 Vsub   sub!   0  0
 
 * ------------------------------------------------------------------------------
-* Circuit held in one phase
+* Inputs and static phase
 * ------------------------------------------------------------------------------
-* clkv = 0 holds clk low for hold (ph2), clkv = 1 high for reset (ph1).
-.subckt loopcopy vdd vdrv clkv=0 dmag=1 cmag=0
-Iref   vdd    iref {10u*260/rsh_rppd}
+* clk is held low for hold (ph2) and high for reset (ph1). The ADC tracks in
+* hold and is open in reset.
 Vsp    sp     0  {vicm}
 Vsn    sn     0  {vicm}
 Rsp    sp     inp  50
@@ -39,76 +48,70 @@ Xhold  hold   tlow        vdrv 0 sg13g2_buf_1
 Xen    en     tlow        vdrv 0 sg13g2_buf_1
 Xsel0  sel0   tlow        vdrv 0 sg13g2_buf_1
 Xsel1  sel1   tlow        vdrv 0 sg13g2_buf_1
+Vtrack track  0  {vdd - clkv*vdd}
 
+* ------------------------------------------------------------------------------
+* Blocks
+* ------------------------------------------------------------------------------
 Xbias  vdd 0 iref vbp vbnc vcmb v2                                      bias
-Xota   vdd 0 gpo gno outp outn tail vcmfb vcmb vbp iref vbnc v2            ota
-Xcmfb  vdd 0 tail vcmfb vcmb vbp ph1 ph1b ph2 ph2b tail_ref            cmfb
+Xcore  vdd 0 gpo gno outp outn tail tail_ref vcmb vbp iref vbnc v2 ph1 ph1b ph2 ph2b core
 Xsw    vdd 0 inp inn gpn gnn outp outn v2 ph1 ph1e ph2 short            switches
 Xclk   vdd 0 clk hold ph1 ph1e ph2 ph1b ph2b                            clkgen
 Xmux   vdd 0 outp outn tail tail_ref en sel0 sel1 padcore               testmux
 
-Vdifp  gpo    brp  dc 0 ac {dmag/2}
-Vcomp  brp    gpn  dc 0 ac {cmag/2}
-Vdifn  gno    brn  dc 0 ac {dmag/2} 180
-Vcomn  brn    gnn  dc 0 ac {cmag/2}
+* ------------------------------------------------------------------------------
+* Loop break
+* ------------------------------------------------------------------------------
+Vdifp  gpo    brp  dc 0 ac 0.5
+Vcomp  brp    gpn  dc 0 ac 0
+Vdifn  gno    brn  dc 0 ac 0.5 180
+Vcomn  brn    gnn  dc 0 ac 0
 
 * ------------------------------------------------------------------------------
-* Operating point of the floating nodes
+* Operating point, ADC load, pad and tester
 * ------------------------------------------------------------------------------
-* The capacitors leave the output level, the virtual ground and vcmfb
-* undefined at DC. Resistors of 3 to 100 Mohm set them, with corners
-* below 20 kHz against the loop capacitors, far under the crossovers.
-* Larger ones let the switch leakage at fast_hot move the virtual ground
-* by tens of mV and push the outputs to ground. The
-* sources stand for the charge that the clocked circuit stores: the outputs
-* rest 0.40 V above the virtual ground, and vcmfb sits the replica's
-* tail_ref - vcmb away from the tail. The virtual ground is also tied to
-* ground through 3 Mohm. Without that, a state with both outputs at vdd
-* and the pair cut off is a DC solution too, which the clocked circuit
-* leaves because each hold phase returns the virtual ground to its charge.
-Vlsp   lsp    gpn  0.4
-Vlsn   lsn    gnn  0.4
-Rdcp   outp   lsp  1e7
-Rdcn   outn   lsn  1e7
-Rgp    gpn    0    3e6
-Rgn    gnn    0    3e6
-Ecm    ecm    0    vol='v(tail) - v(tail_ref) + v(vcmb)'
-Rdcc   ecm    vcmfb 1e8
-
-Cadcp  outp   0  0.5p
-Cadcn  outn   0  0.5p
-Xpad   padcore pad    padstandin
+* The ADC capacitors float while their switches are open in reset. Without
+* the 1 Gohm paths no operating point is found at slow_cold.
+Xdc    outp   outn   gpn  gnn  tail tail_ref vcmb xcore.vcmfb   dcnet
+Xadcp  outp   adcp   track      adcsampler
+Xadcn  outn   adcn   track      adcsampler
+Radcp  adcp   0  1e9 noisy=0
+Radcn  adcn   0  1e9 noisy=0
+Xpad   padcore pad   padstandin
 Rtest  pad    0  10meg
 Ctest  pad    0  10p
-.ends loopcopy
-
-Xh     vdd vdrv loopcopy clkv=0 dmag=1 cmag=0
-Xc     vdd vdrv loopcopy clkv=0 dmag=0 cmag=1
-Xr     vdd vdrv loopcopy clkv=1 dmag=1 cmag=0
 
 * ------------------------------------------------------------------------------
 * Solver start
 * ------------------------------------------------------------------------------
 * A state with both outputs at vdd and the pair cut off is also a DC
-* solution of each copy. The node set starts the solver at the operating
-* point.
-.nodeset
-+ v(xh.gpn)=0 v(xh.gnn)=0 v(xh.gpo)=0 v(xh.gno)=0 v(xh.outp)=0.4 v(xh.outn)=0.4 v(xh.tail)=0.55
-+ v(xh.vcmfb)=0.65 v(xh.xota.fp)=0.35 v(xh.xota.fn)=0.35 v(xh.xota.op)=0.73 v(xh.xota.on)=0.73
-+ v(xh.ph1)=0 v(xh.ph1e)=0 v(xh.ph2)={vdd} v(xh.ph1b)={vdd} v(xh.ph2b)=0 v(xh.clk)=0
-+ v(xc.gpn)=0 v(xc.gnn)=0 v(xc.gpo)=0 v(xc.gno)=0 v(xc.outp)=0.4 v(xc.outn)=0.4 v(xc.tail)=0.55
-+ v(xc.vcmfb)=0.65 v(xc.xota.fp)=0.35 v(xc.xota.fn)=0.35 v(xc.xota.op)=0.73 v(xc.xota.on)=0.73
-+ v(xc.ph1)=0 v(xc.ph1e)=0 v(xc.ph2)={vdd} v(xc.ph1b)={vdd} v(xc.ph2b)=0 v(xc.clk)=0
-+ v(xr.gpn)=0 v(xr.gnn)=0 v(xr.gpo)=0 v(xr.gno)=0 v(xr.outp)=0.4 v(xr.outn)=0.4 v(xr.tail)=0.55
-+ v(xr.vcmfb)=0.65 v(xr.xota.fp)=0.35 v(xr.xota.fn)=0.35 v(xr.xota.op)=0.73 v(xr.xota.on)=0.73
-+ v(xr.ph1)={vdd} v(xr.ph1e)={vdd} v(xr.ph2)=0 v(xr.ph1b)=0 v(xr.ph2b)={vdd} v(xr.clk)={vdd}
+* solution. The node set starts the solver at the operating point.
+.nodeset v(gpn)=0 v(gnn)=0 v(gpo)=0 v(gno)=0 v(outp)=0.4 v(outn)=0.4 v(tail)=0.55
++        v(xcore.vcmfb)=0.6
++        v(ph1)={clkv*vdd} v(ph1e)={clkv*vdd} v(ph2)={vdd-clkv*vdd}
++        v(ph1b)={vdd-clkv*vdd} v(ph2b)={clkv*vdd} v(clk)={clkv*vdd}
 
 .control
 set num_threads=1
-ac dec 40 1k 10g
+
+* hold, operating point
+set level = 0.4
+repeat 8
+  op
+  let level = $level + 0.4 - (v(outp) + v(outn))/2
+  set level = $&level
+  alter @v.xdc.vlsp[dc] = $level
+  alter @v.xdc.vlsn[dc] = $level
+end
+op
+let outcm_hold_v = (v(outp) + v(outn))/2
+let vgcm_hold_mv = 500*(v(gpn) + v(gnn))
+echo "outcm_hold_v = $&outcm_hold_v"
+echo "vgcm_hold_mv = $&vgcm_hold_mv"
 
 * hold, differential
-let t = -(v(xh.gpn) - v(xh.gnn)) / (v(xh.gpo) - v(xh.gno))
+ac dec 40 1k 10g
+let t = -(v(gpn) - v(gnn)) / (v(gpo) - v(gno))
 let tdb = db(t)
 let tph = 180/pi*cph(t)
 meas ac ugf_hold when tdb=0 fall=1
@@ -120,7 +123,12 @@ echo "pm_hold_deg = $&pm_hold_deg"
 echo "ugf_hold_mhz = $&ugf_hold_mhz"
 
 * hold, common mode
-let t = -(v(xc.gpn) + v(xc.gnn)) / (v(xc.gpo) + v(xc.gno))
+alter vdifp acmag = 0
+alter vdifn acmag = 0
+alter vcomp acmag = 0.5
+alter vcomn acmag = 0.5
+ac dec 40 1k 10g
+let t = -(v(gpn) + v(gnn)) / (v(gpo) + v(gno))
 let tdb = db(t)
 let tph = 180/pi*cph(t)
 meas ac ugf_cm when tdb=0 fall=1
@@ -131,8 +139,26 @@ let ugf_cm_mhz = ugf_cm/1e6
 echo "pm_cm_deg = $&pm_cm_deg"
 echo "ugf_cm_mhz = $&ugf_cm_mhz"
 
+* reset, operating point
+alterparam clkv = 1
+reset
+set level = 0.4
+repeat 8
+  op
+  let level = $level + 0.4 - (v(outp) + v(outn))/2
+  set level = $&level
+  alter @v.xdc.vlsp[dc] = $level
+  alter @v.xdc.vlsn[dc] = $level
+end
+op
+let outcm_reset_v = (v(outp) + v(outn))/2
+let vgcm_reset_mv = 500*(v(gpn) + v(gnn))
+echo "outcm_reset_v = $&outcm_reset_v"
+echo "vgcm_reset_mv = $&vgcm_reset_mv"
+
 * reset, differential
-let t = -(v(xr.gpn) - v(xr.gnn)) / (v(xr.gpo) - v(xr.gno))
+ac dec 40 1k 10g
+let t = -(v(gpn) - v(gnn)) / (v(gpo) - v(gno))
 let tdb = db(t)
 let tph = 180/pi*cph(t)
 meas ac ugf_reset when tdb=0 fall=1
@@ -142,5 +168,22 @@ let pm_reset_deg = 180 + ph_reset - 360*floor((ph0_reset + 180)/360)
 let ugf_reset_mhz = ugf_reset/1e6
 echo "pm_reset_deg = $&pm_reset_deg"
 echo "ugf_reset_mhz = $&ugf_reset_mhz"
+
+* reset, common mode
+alter vdifp acmag = 0
+alter vdifn acmag = 0
+alter vcomp acmag = 0.5
+alter vcomn acmag = 0.5
+ac dec 40 1k 10g
+let t = -(v(gpn) + v(gnn)) / (v(gpo) + v(gno))
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+meas ac ugf_reset_cm when tdb=0 fall=1
+meas ac ph_reset_cm find tph at=ugf_reset_cm
+meas ac ph0_reset_cm find tph at=1e3
+let pm_reset_cm_deg = 180 + ph_reset_cm - 360*floor((ph0_reset_cm + 180)/360)
+let ugf_reset_cm_mhz = ugf_reset_cm/1e6
+echo "pm_reset_cm_deg = $&pm_reset_cm_deg"
+echo "ugf_reset_cm_mhz = $&ugf_reset_cm_mhz"
 .endc
 .end

@@ -1,14 +1,29 @@
-Bhasel noise bench: output noise in hold and reset plus sampled kT/C
+Bhasel noise bench: estimate from .noise in hold and reset plus sampled kT/C
 * ==============================================================================
 * noise.sp : input-referred noise estimate
 * ==============================================================================
+.include circuit/core.spice
 .include bench/padstandin.spice
+.include bench/adc.spice
+.include bench/dcnet.spice
 
-* The figure is an estimate. The circuit is held in each phase in turn and
-* .noise gives the differential output noise of hold and of reset. The
-* sampled kT/C of C1, Cf and C2 is added, with C1 read from the input
-* current in reset and Cf and C2 taken as one and two times C1, the drawn
-* ratios. The S/H gain is one, so output and input-referred noise agree.
+* The figure is an estimate, because ngspice has no periodic noise analysis.
+* The circuit is held in each phase in turn and python3 -m bhasel.post noise
+* adds the terms below. The S/H gain is one, so output and input-referred
+* noise agree.
+*
+*   hold    differential noise on the ADC capacitors in hold, whole band,
+*           less the ADC sampler's own switch
+*   reset   differential noise across Cf in reset, whole band, which S3
+*           stores when it opens and which holds Cf's own kT/C
+*   kT/C    2kT/C1 and 2kT/C2 from the drawn capacitors, each once
+*   flicker the part below 1 MHz of each device's noise in hold and in
+*           reset, added linearly because the reset stores it on Cf with
+*           the sign that the hold adds
+*
+* The kT/C of the ADC's switch and capacitor belongs to the ADC and is left
+* out. The charge on the virtual-ground parasitics when S5 opens is not
+* counted.
 
 .param fs   = 10e6
 .param vicm = 0.15
@@ -24,7 +39,8 @@ Iref   vdd    iref {10u*260/rsh_rppd}
 * ------------------------------------------------------------------------------
 * Inputs and static phase
 * ------------------------------------------------------------------------------
-* clk is held low for hold (ph2) and high for reset (ph1).
+* clk is held low for hold (ph2) and high for reset (ph1). The ADC tracks in
+* hold and is open in reset.
 Vsp    sp     0  dc {vicm} ac 1
 Vsn    sn     0  {vicm}
 Rsp    sp     inp  50
@@ -37,95 +53,98 @@ Xhold  hold   tlow        vdrv 0 sg13g2_buf_1
 Xen    en     tlow        vdrv 0 sg13g2_buf_1
 Xsel0  sel0   tlow        vdrv 0 sg13g2_buf_1
 Xsel1  sel1   tlow        vdrv 0 sg13g2_buf_1
+Vtrack track  0  {vdd - clkv*vdd}
 
 * ------------------------------------------------------------------------------
 * Blocks
 * ------------------------------------------------------------------------------
 Xbias  vdd 0 iref vbp vbnc vcmb v2                                      bias
-Xota   vdd 0 gp gn outp outn tail vcmfb vcmb vbp iref vbnc v2             ota
-Xcmfb  vdd 0 tail vcmfb vcmb vbp ph1 ph1b ph2 ph2b tail_ref            cmfb
+Xcore  vdd 0 gp gn outp outn tail tail_ref vcmb vbp iref vbnc v2 ph1 ph1b ph2 ph2b core
 Xsw    vdd 0 inp inn gp gn outp outn v2 ph1 ph1e ph2 short            switches
 Xclk   vdd 0 clk hold ph1 ph1e ph2 ph1b ph2b                            clkgen
 Xmux   vdd 0 outp outn tail tail_ref en sel0 sel1 padcore               testmux
 
-
 * ------------------------------------------------------------------------------
-* Operating point of the floating nodes
+* Operating point, ADC load, pad and tester
 * ------------------------------------------------------------------------------
-* The capacitors leave the output level, the virtual ground and vcmfb
-* undefined at DC. Noiseless resistors of 30 to 100 Mohm set them, with corners
-* below 20 kHz against the loop capacitors, far under the crossovers. The
-* sources stand for the charge that the clocked circuit stores: the outputs
-* rest 0.40 V above the virtual ground, and vcmfb sits the replica's
-* tail_ref - vcmb away from the tail. The virtual ground is also tied to
-* ground through 30 Mohm. Without that, a state with both outputs at vdd
-* and the pair cut off is a DC solution too, which the clocked circuit
-* leaves because each hold phase returns the virtual ground to its charge.
-* The node set starts the solver at the operating point for the same
-* reason.
-.nodeset v(gp)=0 v(gn)=0 v(outp)=0.4 v(outn)=0.4 v(tail)=0.55
-+        v(vcmfb)=0.65 v(xota.fp)=0.35 v(xota.fn)=0.35 v(xota.op)=0.73 v(xota.on)=0.73
-+        v(ph1)={clkv*vdd} v(ph1e)={clkv*vdd} v(ph2)={vdd-clkv*vdd}
-+        v(ph1b)={vdd-clkv*vdd} v(ph2b)={clkv*vdd} v(clk)={clkv*vdd}
-Vlsp   lsp    gp   0.4
-Vlsn   lsn    gn   0.4
-Rdcp   outp   lsp  1e8 noisy=0
-Rdcn   outn   lsn  1e8 noisy=0
-Rgp    gp     0    3e7 noisy=0
-Rgn    gn     0    3e7 noisy=0
-Ecm    ecm    0    vol='v(tail) - v(tail_ref) + v(vcmb)'
-Rdcc   ecm    vcmfb 1e8 noisy=0
-
-* ------------------------------------------------------------------------------
-* ADC load, pad and tester
-* ------------------------------------------------------------------------------
-Cadcp  outp   0  0.5p
-Cadcn  outn   0  0.5p
+* The ADC capacitors float while their switches are open in reset. Without
+* the 1 Gohm paths no operating point is found at slow_cold.
+Xdc    outp   outn   gp   gn   tail tail_ref vcmb xcore.vcmfb   dcnet
+Xadcp  outp   adcp   track      adcsampler
+Xadcn  outn   adcn   track      adcsampler
+Radcp  adcp   0  1e9 noisy=0
+Radcn  adcn   0  1e9 noisy=0
 .global sub!
 Vsub   sub!   0  0
-Xpad   padcore pad    padstandin
+Xpad   padcore pad   padstandin
 Rtest  pad    0  10meg
 Ctest  pad    0  10p
 
 * ------------------------------------------------------------------------------
-* Boltzmann energy at the simulated temperature
+* Solver start
 * ------------------------------------------------------------------------------
+* A state with both outputs at vdd and the pair cut off is also a DC
+* solution. The node set starts the solver at the operating point.
+.nodeset v(gp)=0 v(gn)=0 v(outp)=0.4 v(outn)=0.4 v(tail)=0.55
++        v(xcore.vcmfb)=0.6
++        v(ph1)={clkv*vdd} v(ph1e)={clkv*vdd} v(ph2)={vdd-clkv*vdd}
++        v(ph1b)={vdd-clkv*vdd} v(ph2b)={clkv*vdd} v(clk)={clkv*vdd}
+
+* ------------------------------------------------------------------------------
+* Probes
+* ------------------------------------------------------------------------------
+Ecf    cf     0  vol='v(xsw.fp) - v(outp) - v(xsw.fn) + v(outn)'
 Bkt    kt     0  v={1.380649e-23*(temper+273.15)*1e21}
 Rkt    kt     0  1 noisy=0
 
 .control
 set num_threads=1
 
-* hold
-noise v(outp,outn) Vsp dec 20 1k 10g
-setplot noise2
-let v2 = onoise_total^2
-set hold_v2 = $&v2
+* hold, operating point
+set level = 0.4
+repeat 8
+  op
+  let level = $level + 0.4 - (v(outp) + v(outn))/2
+  set level = $&level
+  alter @v.xdc.vlsp[dc] = $level
+  alter @v.xdc.vlsn[dc] = $level
+end
 op
-let kt = v(kt)*1e-21
-set kt = $&kt
+let outcm_hold_v = (v(outp) + v(outn))/2
+echo "outcm_hold_v = $&outcm_hold_v"
 
-* reset, with C1 read from the input current at 1 MHz
+* drawn capacitors and kT
+let c1_pf = 1e12*@c.xsw.xc1p.c1[capacitance]
+let cf_pf = 1e12*@c.xsw.xcfp.c1[capacitance]
+let c2_pf = 1e12*@c.xsw.xc2p.c1[capacitance]
+let kt_zj = v(kt)
+echo "c1_pf = $&c1_pf"
+echo "cf_pf = $&cf_pf"
+echo "c2_pf = $&c2_pf"
+echo "kt_zj = $&kt_zj"
+echo "$&c1_pf $&cf_pf $&c2_pf $&kt_zj" > noise_caps.txt
+
+* hold, on the ADC capacitors
+noise v(adcp,adcn) Vsp dec 20 1k 10g 1
+setplot previous
+write noise_hold.raw all
+
+* reset, across Cf
 alterparam clkv = 1
 reset
-ac lin 1 1meg 1meg
-let c1 = mag(i(vsp))/(2*pi*1e6*mag(v(inp)))
-set c1 = $&c1
-noise v(outp,outn) Vsp dec 20 1k 10g
-setplot noise4
-let v2 = onoise_total^2
-set reset_v2 = $&v2
-
-let ktc_v2 = 2*$kt/$c1 + 2*$kt/$c1 + 2*$kt/(2*$c1)
-let noise_uv = 1e6*sqrt($hold_v2 + $reset_v2 + ktc_v2)
-let hold_uv = 1e6*sqrt($hold_v2)
-let reset_uv = 1e6*sqrt($reset_v2)
-let ktc_uv = 1e6*sqrt(ktc_v2)
-let c1_pf = $c1*1e12
-echo "noise_uv = $&noise_uv"
-echo "hold_uv = $&hold_uv"
-echo "reset_uv = $&reset_uv"
-echo "ktc_uv = $&ktc_uv"
-echo "c1_pf = $&c1_pf"
+set level = 0.4
+repeat 8
+  op
+  let level = $level + 0.4 - (v(outp) + v(outn))/2
+  set level = $&level
+  alter @v.xdc.vlsp[dc] = $level
+  alter @v.xdc.vlsn[dc] = $level
+end
+op
+let outcm_reset_v = (v(outp) + v(outn))/2
+echo "outcm_reset_v = $&outcm_reset_v"
+noise v(cf) Vsp dec 20 1k 10g 1
+setplot previous
+write noise_reset.raw all
 .endc
 .end

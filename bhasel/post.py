@@ -9,6 +9,7 @@ import sys
 from pathlib import Path
 
 from bhasel.commonmode import cm, startup
+from bhasel.noise import NoiseError, noise
 from bhasel.offset import PADREAD_COLUMNS, offset, padread
 from bhasel.settle import COLUMNS as SETTLE_COLUMNS, settle
 from bhasel.spectrum import tone
@@ -40,7 +41,7 @@ def format_value(value):
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 -m bhasel.post",
                                      description="Print the figures of one bench.")
-    parser.add_argument("bench", choices=list(BENCHES))
+    parser.add_argument("bench", choices=list(BENCHES) + ["noise"])
     bench = parser.parse_args(arguments).bench
 
     folder = os.environ.get("SIGNOFF_DIR")
@@ -49,13 +50,18 @@ def main(arguments=None):
         return 1
 
     try:
-        figures = measure(bench, folder)
-    except WaveformError as error:
+        if bench == "noise":
+            figures, lines = noise(folder)
+        else:
+            figures, lines = measure(bench, folder), []
+    except (WaveformError, NoiseError) as error:
         print(f"post: {bench}: {error}", file=sys.stderr)
         return 1
 
     for name, value in figures.items():
         print(f"{name} = {format_value(value)}")
+    for line in lines:
+        print(line)
     return 0
 
 

@@ -55,6 +55,7 @@ CAPS = [
     ("XCcn",  "on",   "zn",    51.6),
     ("XCcm",  "tail", "vcmfb", 25.8),
     ("XCs",   "st",   "sb",    25.8),
+    ("XCx",   "vcmfb", "vdd",  18.3),
 ]
 
 #          name     ends             w     l
@@ -76,7 +77,7 @@ PORTS = ["vdd", "vss", "gp", "gn", "outp", "outn", "tail", "tail_ref", "vcmb", "
 PMOS_ROW = ["XM7p", "XM6p", "XM4p", "XMkp", "pair", "replica", "XMr0", "XMr1", "XM0",
             "XMkn", "XM4n", "XM6n", "XM7n", "XMd", "XMdd", "XS1p", "XS2p", "XS3p", "XS4p"]
 NMOS_ROW = ["XM8p", "XM3p", "XM5p", "XRzp", "XMjt", "XMja", "XMjb", "XMrd", "XM5n", "XM3n",
-            "XM8n", "XRzn", "XS1n", "XS2n", "XS3n", "XS4n", "XCcp", "XCcn", "XCcm", "XCs"]
+            "XM8n", "XRzn", "XS1n", "XS2n", "XS3n", "XS4n", "XCcp", "XCcn", "XCx", "XCcm", "XCs"]
 
 # Common-centroid order of the input pair in two-finger units, A for XM1p
 PAIR_ORDER = "ABBA"
