@@ -7,7 +7,7 @@ CORE    = signoff/bhasel_core.toml
 CORNER ?= typical
 BENCHES = tone settle noise cm loop offset startup padread
 
-.PHONY: all check test signoff tables layout $(BENCHES)
+.PHONY: all check test signoff tables layout crossings mismatch $(BENCHES)
 
 all: check
 
@@ -31,6 +31,26 @@ layout:
 
 doc/core_layout.png: layout
 	python3 tools/layout_png.py
+
+# ------------------------------------------------------------------------------
+# Runs outside CI, whose results are recorded in the datasheet
+# ------------------------------------------------------------------------------
+CROSSED = loop cm startup settle
+
+crossings: layout
+	status=0; \
+	signoff sim crossings/crossings.toml $(CROSSED) -j 4 --out build/crossings/passives || status=1; \
+	signoff sim $(CONFIG) $(CROSSED) --corner fast_hot --at vdd=1.08 --samples 0 -j 4 \
+	    --out build/crossings/fast_hot_low || status=1; \
+	signoff sim $(CONFIG) $(CROSSED) --corner slow_cold,fast_hot --at iref_fixed=1 --samples 0 -j 4 \
+	    --out build/crossings/fixed_iref || status=1; \
+	exit $$status
+
+mismatch: layout
+	status=0; \
+	signoff sim $(CONFIG) cm --corner typical --samples 300 -j 4 --out build/mismatch/typical || status=1; \
+	signoff sim $(CONFIG) cm --corner fast_hot --samples 20 -j 4 --out build/mismatch/fast_hot || status=1; \
+	exit $$status
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
