@@ -149,3 +149,213 @@ simulation.
 - A start-up kick pulls vbp down at power-up.
 - The vbnc and vcmb legs run at 12.5 uA, for the power limit.
 - V2 is 50 uA into 8 kohm with 2 pF of decoupling.
+
+The revision that closes the corners changes the points below, each
+covered in sections 4 and 5.
+
+- vcmb comes from a diode at the injector pair's own density over a triode
+  device whose gate is vcmb, so the injector tail rests near 0.26 V.
+- The fold cascodes and their bias diode are twice as wide, and the
+  injector mirror is 1:3.5.
+- The CMFB transmission gates are four times wider, and a 0.5 pF
+  capacitor from vcmfb to vdd lowers the CM loop gain.
+- The decoupling on vbp and iref is 0.25 pF, for a faster start.
+- The drawn core has no wire estimates. Every whole-circuit bench
+  simulates it as extracted from its layout.
+
+4. Review of the first circuit
+==============================
+
+The first circuit was read as netlists and waveforms, and each case below
+was run at the corner named. The table gives the fix built in this
+revision and the row or run that covers it. Figures are from the schematic
+unless the row says extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R11
+     - Start-up trap at slow_cold. The injector pair had 26 to 44 mV of drain
+       voltage, S4 opened with the outputs high, and V2 and vbp were slow.
+     - high
+     - Injector reference at the injector's own density over a triode
+       device, so the pair has 0.22 V of drain voltage at slow_cold. Wider
+       CMFB gates, smaller bias decoupling. Five start-up attempts are in
+       the failures list.
+     - Rows startup and startup_level at every corner. Row headroom, the
+       smallest saturation margin of the opamp, CMFB and bias, at least
+       25 mV at every corner.
+   * - R12
+     - The noise estimate integrated the reset output noise to 10 GHz, added
+       Cf's kT/C twice and read C1 10 % high.
+     - high
+     - Reset term read across Cf, each kT/C once from the drawn capacitors,
+       flicker stored in reset added linearly, ten largest contributors of
+       each phase printed. Three design attempts are in the failures list.
+     - Row noise at slow_cold, 85 C, on the extracted core. Still unmet and
+       listed in signoff/pending with its best figure.
+   * - R13
+     - The ADC load was a bare 0.5 pF.
+     - medium
+     - The ADC sampler of bench/adc.spice (bootstrapped kit NMOS and 0.5 pF
+       cap_cmim) loads each output in every whole-circuit bench and in the
+       loop and noise benches. Held values are read on its capacitor, and
+       its own kT/C is left out of the noise figure.
+     - Every whole-circuit bench.
+   * - R14
+     - The pad stand-in was marked as a fault of signoff.
+     - medium
+     - See section 2.1 of the failures list for the kit pad in the benches.
+     - Row pad_reading at every corner.
+   * - R15
+     - The settle bench's long hold followed holds of the same sign.
+     - medium
+     - Each long hold follows a full-scale sample of the other sign, and the
+       measurement fails when it does not.
+     - Row settling; tests of the settle measurement.
+   * - R16
+     - The start-up count compared each hold with the last hold alone.
+     - low
+     - The final value is the mean of the last holds, tested with rippled
+       and still-moving cases.
+     - Row startup; tests of the startup measurement.
+   * - R17
+     - Power stood at 1.190 mW against 1.2 mW.
+     - low
+     - Every repair was checked against the power row. A V2 leg at twice
+       the current was dropped because it cost 60 uW.
+     - Row power.
+   * - R18
+     - The CM loop failed at slow_cold even from a correct start.
+     - high
+     - Injector headroom as for R11. From either rail the hold CM now
+       settles and stays, and the loop bench holds the output CM at 0.40 V
+       at every corner.
+     - Rows hold_cm, settling, thd and function at slow_cold.
+   * - R19
+     - The hold CM met its limit only because iref tracks rppd.
+     - medium
+     - The pin table gives iref as a bandgap voltage over an rppd resistor.
+       The fixed-iref case is a crossing.
+     - make crossings (fixed iref at slow_cold and fast_hot) and make
+       mismatch (20 samples at fast_hot), recorded in the datasheet.
+   * - R20
+     - The loop bench left the outputs off their design level, and the reset
+       CM loop was not measured.
+     - low
+     - One DC network for the loop and noise benches, whose output level is
+       stepped to 0.40 V in each phase. The reset CM loop is measured.
+     - Row pm_reset_cm, at least 45 degrees at every corner.
+
+5. Review of the revised plan
+=============================
+
+The revised plan (sections 1 to 4 above, with the start-up and noise
+analysis) was given to a reviewer who had no part in it, with only the
+specification and the plan. The reviewer ran its own small decks. Its
+findings and the response to each are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Response
+     - Test or run
+   * - N1
+     - The static hold CM spreads from +33 mV at slow_cold to -42 mV at
+       fast_hot, because the needed injection moves from 70 to 62 uA while
+       the CM path has about 0.4 mS. With the worst of 20 mismatch samples
+       about 25 mV out, fast_hot reaches -67 mV.
+     - high
+     - Not fixed in this revision. A fold replica that biases the injector
+       tail with the sink less the pair half and the load would track the
+       need. Listed in signoff/pending as cm_spread.
+     - make mismatch (20 samples at fast_hot), row hold_cm.
+   * - N2
+     - Start-up meets 10 cycles with no margin, V2 setting the count.
+     - high
+     - A V2 leg at twice the current and a V2 power-up boost were tried
+       (failures list). Neither improved the count once the whole circuit
+       ran, and neither was kept.
+     - Rows startup and startup_level.
+   * - N3
+     - A replica source follower for V2 has 0.15 to 0.27 V left for its
+       replica current source at slow_cold.
+     - medium
+     - Not built.
+     - None.
+   * - N4
+     - The ADC track signal, one inverter after the bench clock, can close
+       the ADC capacitor before ph1e opens S2 and S3, and its held sample
+       then kicks the reset level that Cf stores.
+     - medium
+     - The bench's track signal is ph2 ANDed with the inverted clock, so it
+       closes after ph2 rises and opens before ph2 falls.
+     - Settle bench, residue at ph1e.
+   * - N5
+     - The noise target of the plan holds only with wcs capacitors.
+     - medium
+     - Noted. The noise row runs at slow_cold (wcs capacitors) and is still
+       unmet.
+     - Row noise.
+   * - N6
+     - Power leaves no room for a noise fix, since the fold sinks carry
+       about 286 uA per side against 225 in the first budget.
+     - medium
+     - Noted in the noise analysis of the failures list. A new current
+       split has not been made.
+     - Rows noise and power.
+
+The reviewer also measured the ADC sampler switch at 340 to 427 ohm at
+slow corners, found every device of the revised injector saturated at the
+three corners and at fs, sf and ss at 85 C, and found the wider CMFB gates
+add at most about 3 mV to the hold CM.
+
+6. Review of the V2 power-up boost
+==================================
+
+A power-up boost for V2 (a second leg of twice the current into half the
+resistance, ended by a timer capacitor) was given to a second reviewer
+with the specification and the plan. Its findings are below. The boost
+was also tried in the startup deck and gave 12, 10 and 10 cycles at
+slow_cold, typical and fast_hot, worse than without it, so it was not
+built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 8 42
+
+   * - No.
+     - Failing case
+     - Severity
+     - Response
+   * - B1
+     - The switch resistance leaves V2 14 to 22 mV low while the boost is
+       on.
+     - medium
+     - Not built.
+   * - B2
+     - The boost ends after 2.7 time constants, 26 mV short of V2.
+     - medium
+     - Not built.
+   * - B3
+     - On a supply ramp of 1 us or slower the boost never turns on.
+     - medium
+     - Not built.
+   * - B4
+     - After a brown-out the timer does not re-arm.
+     - medium
+     - Not built.
+   * - B5
+     - Turning the boost off kicks vbp by about 33 mV for 1.5 ns.
+     - low
+     - Not built.

@@ -164,6 +164,125 @@ Extra output load was not kept, because it did not reach the limit and it
 costs settling time at slow_cold. The next step is to read the reset term
 across Cf rather than at the output, and to budget the hold switches.
 
+The noise bench now reads the hold noise on the ADC capacitors, the reset
+noise across Cf, each kT/C once from the drawn capacitors, and the flicker
+noise stored in reset added linearly. It gives 197 uV on the schematic and
+205 uV on the extracted core (signoff sim at slow_cold, 85 C). The three
+attempts below were made on copies of the circuit at that estimate, with the
+phase margins at typical. None changes a bias current, so the power stays
+where it was.
+
+==========================================  ==========  ===========================
+Attempt                                     Noise (uV)  pm hold/reset/CM/reset CM
+==========================================  ==========  ===========================
+Corrected estimate, schematic               196.9       80.9 / 79.0 / 64.2 / 52.4
+Cc 4 to 6 pF                                185.4       87.8 / 83.8 / 72.4 / 62.6
+S5 1 to 3 um                                193.8       80.9 / 80.3 / 64.2 / 52.6
+Cc 6 pF, S5 3 um, Rz 5.4 to 3.6 um long     190.3       75.8 / 65.2 / 67.9 / 58.1
+==========================================  ==========  ===========================
+
+Cc at 6 pF drops the hold crossing from 35 to 25 MHz, which the settling
+row cannot afford at slow_cold, so none was kept. The hold term below
+50 MHz is led by the pair, the sinks, the loads and Rz, and the reset term
+by S3 and S5. Reaching 150 uV needs a larger pair gm against the sinks,
+loads and injector mirror, which needs current that the power row does not
+leave (section 5 of the design review, N6). The row stays open with its
+best figure.
+
+1.15 Injector pair in triode at slow_cold
+-----------------------------------------
+
+With vcmb made of two stacked diodes (0.81 V at slow_cold), the injector
+tail sat at 0.44 V and the injector pair had 38 mV of drain voltage, 88 mV
+short of saturation (headroom bench, hand run). It then topped out near
+85 uA a side, and from either rail the output CM stayed between 0.5 and
+0.9 V for 2 us. vcmb now comes from a diode at the injector's own density
+over a triode device whose gate is vcmb. The injector tail rests at 0.26,
+0.27 and 0.31 V at slow_cold, typical and fast_hot, and the smallest
+margin of the injector and its tail is 98 mV (headroom bench).
+
+1.16 Cascode-level leg in triode at slow_cold
+---------------------------------------------
+
+The PMOS stack feeding vbnc had 215 mV across it at slow_cold and sat 18 mV
+inside triode. The fold cascodes and their bias diode are now twice as
+wide, which lowers vbnc by about 40 mV and leaves the stack 39 mV of margin,
+the smallest of any device (headroom row, signoff sim at slow_cold).
+
+1.17 Hold CM creeping at slow_cold
+----------------------------------
+
+Once the trap of section 1.15 was gone, the hold CM at slow_cold still
+crept by 2 to 3 mV a cycle for ten cycles (startup deck, hand run). The
+CMFB transmission gates at the 0.6 V tail and vcmb levels are weak in both
+halves at 1.08 V. They are now four times wider.
+
+1.18 Hold CM spread over the corners
+------------------------------------
+
+The injection that the fold needs is 70, 66.5 and 62 uA a side at
+slow_cold, typical and fast_hot (headroom bench), because the NMOS sinks
+lose ground against the PMOS tail from slow to fast. The injector gives a
+fixed share of its own tail at zero CM error, so the virtual ground moves to
+make up the difference. With the injector mirror at 1:3.5 the settled hold
+CM reads +33, +5 and -42 mV (startup deck, hand runs), centred but 75 mV
+wide. A fold replica that sets the injector tail would track the need and
+was not built in this revision.
+
+1.19 Start-up attempts
+----------------------
+
+The table below gives the startup count as the number of cycles until
+every later hold CM lies within 10 mV of the mean of the last eight of 20
+holds, from vdd and from vss, and the final CM error, from hand runs of the
+startup deck on the schematic with the 0.5 pF bare load. The limit is
+10 cycles.
+
+=================================================  ============  ============  ============
+Attempt                                            slow_cold     typical       fast_hot
+=================================================  ============  ============  ============
+First circuit                                      20, +498 mV   18, +12 mV    8, -28 mV
+Injector headroom (section 1.15)                   13, +57 mV    10, +17 mV    8, -28 mV
+Mirror 1:3.5, wider CMFB gates, kick nearer vbp    10, +33 mV    10, +5 mV     7, -42 mV
+V2 at 100 uA into 4 kohm                           8, +36 mV     9, +6 mV      9, -41 mV
+Clamp four times wider                             9, +36 mV     9, +7 mV      9, -40 mV
+Clamp gates at 3/8 of V2 from a resistor tap       9, +36 mV     8, +5 mV      8, -41 mV
+Bias decoupling 0.25 pF (kept)                     10, +32 mV    10, +5 mV     8, -42 mV
+V2 at 100 uA, output stage at 2.5 sink units       21, +271 mV   21, -79 mV    13, -82 mV
+V2 power-up boost, 100 uA into 4 kohm for 250 ns   12, +29 mV    10, +1 mV     10, -50 mV
+=================================================  ============  ============  ============
+
+The 100 uA V2 leg helped by one or two cycles but costs 60 uW, and the
+typical power was 1.187 mW against 1.2 mW (tone bench, hand run). Paying
+for it with a smaller output stage cost 12 degrees of phase margin in hold
+and moved the hold CM by 80 mV, so both were taken back. The clamp changes
+did not move the count, because the first five cycles are set by the bias
+(iref settles in about 150 ns, vbp in about 350 ns at slow_cold) and the
+later ones by V2, whose 8 kohm sees about 26 pF once both C2 are charged
+every hold. The boost brought the fall forward by two cycles, but the CM
+then undershot by up to 280 mV while the CMFB capacitors were still far
+from their charge, and it was dropped.
+
+1.20 Reset CM loop at fast_hot on the extracted core
+----------------------------------------------------
+
+With the core extracted, the reset-phase CM loop read 43.5 degrees at
+fast_hot against 45 (loop bench, signoff sim), 4 to 5 degrees below the
+schematic. A 0.5 pF capacitor from vcmfb to vdd lowers the CM loop gain and
+brings it to 45.8 degrees. Its bottom plate is on vdd, because a plate on
+vss left a Metal5 notch of 0.41 um in the drawn core.
+
+1.21 First stage at fast_hot with the virtual ground 75 mV low
+--------------------------------------------------------------
+
+With the virtual-ground CM forced to -75 mV at fast_hot, the pair keeps
+4 mV above VDSAT against the 50 mV that the first-stage case asks for
+(headroom bench). Narrowing the pair raises the tail: 120 um gives 14 mV
+and 100 um gives 19 mV, at the cost of pair gm, which the noise row
+cannot spare. A longer pair (0.4 and 0.5 um) gives 10 and 14 mV. The case
+stays open as the row headroom_vg75.
+
+
 2. Benches and tools
 ====================
 
