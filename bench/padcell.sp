@@ -2,11 +2,10 @@ Bhasel padcell bench: the kit's analog pad against the benches' stand-in
 * ==============================================================================
 * padcell.sp : kit pad cell against its lumped stand-in
 * ==============================================================================
-* signoff cannot run this deck, because it takes kit cells from the
-* standard-cell netlist alone. tests/test_padcell.py runs it in ngspice with
-* the corner's models in front. The kit's pad clamps stall the transient time
-* step when the mux first drives the pad, so the two are compared at the
-* operating point and in AC.
+* tests/test_padcell.py runs this deck in ngspice with the corner's models in
+* front. The kit's pad clamps stall the transient time step when the mux
+* first drives the pad, so the two are compared at the operating point and
+* in AC.
 .include circuit/testmux.spice
 .include bench/padstandin.spice
 

@@ -1,9 +1,9 @@
 * ==============================================================================
 * padstandin.spice : lumped stand-in for the kit's analog pad
 * ==============================================================================
-* signoff takes kit cells from the standard-cell netlist alone, so the
-* benches load the mux with the series resistor and junction load of
-* sg13g2_IOPadAnalog instead. bench/padcell.sp compares the two.
+* The kit's pad stalls the ngspice time step when the mux first drives it, so
+* the benches load the mux with its series resistor and junction load
+* instead. bench/padcell.sp compares the two.
 
 .subckt padstandin core pad
 XRpad  core   pad    sub! rppd w=1u l=2u

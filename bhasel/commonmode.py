@@ -8,7 +8,8 @@ import numpy as np
 DESIGN_CM      = 0.40                           # V
 STARTUP_HOLDS  = 10                             # the start-up row allows ten cycles
 CM_LEAST       = STARTUP_HOLDS + 10
-STARTUP_LEAST  = 15
+FINAL_WINDOW   = 12                             # holds averaged for the final value
+STARTUP_LEAST  = STARTUP_HOLDS + FINAL_WINDOW
 STARTUP_BAND   = 10e-3                          # V, around the final value
 
 
@@ -26,9 +27,19 @@ def cm(waveform):
     }
 
 
-def settling_cycles(values, band=STARTUP_BAND):
-    """Smallest 1-based k with values k .. last all within band of the last."""
-    outside = np.flatnonzero(np.abs(values - values[-1]) > band)
+def final_value(values, window=FINAL_WINDOW):
+    """Mean hold CM over the last window holds.
+
+    The hold CM moves with the sign of the held sample, and the tone's signs
+    nearly alternate, so an even window holds as many of each and the mean
+    does not depend on which hold is last.
+    """
+    return float(np.mean(values[-window:]))
+
+
+def settling_cycles(values, final, band=STARTUP_BAND):
+    """Smallest 1-based k with values k .. last all within band of final."""
+    outside = np.flatnonzero(np.abs(values - final) > band)
     return int(outside[-1]) + 2 if outside.size else 1
 
 
@@ -36,7 +47,8 @@ def startup(vdd_waveform, vss_waveform):
     figures = {}
     for rail, waveform in (("vdd", vdd_waveform), ("vss", vss_waveform)):
         values = hold_common_mode(waveform, STARTUP_LEAST)
-        figures[rail] = (settling_cycles(values), 1e3 * (values[-1] - DESIGN_CM))
+        final = final_value(values)
+        figures[rail] = (settling_cycles(values, final), 1e3 * (final - DESIGN_CM))
 
     (cycles_vdd, final_vdd), (cycles_vss, final_vss) = figures["vdd"], figures["vss"]
     return {

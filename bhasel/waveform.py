@@ -10,10 +10,12 @@ import numpy as np
 TIME       = "time"
 OUTP       = "v(outp)"
 OUTN       = "v(outn)"
+ADCP       = "v(adcp)"
+ADCN       = "v(adcn)"
 HOLD_CLOCK = "v(xdut.ph2)"
-HOLD_LEAD  = 1e-9                               # s, sample ahead of the edge
+HOLD_LAG   = 1e-9                               # s, ADC sample after the ph2 falling edge
 
-OUTPUT_COLUMNS = (TIME, OUTP, OUTN, HOLD_CLOCK)
+OUTPUT_COLUMNS = (TIME, ADCP, ADCN, HOLD_CLOCK)
 
 
 class WaveformError(ValueError):
@@ -63,18 +65,25 @@ class Waveform:
         return np.interp(times, self.time, values)
 
     def hold_times(self, least, clock=HOLD_CLOCK):
-        """Sample times 1 ns before every falling edge of the hold clock."""
-        times = self.edges(clock) - HOLD_LEAD
+        """Sample times 1 ns after every falling edge of the hold clock.
+
+        The ADC opens on the clk edge ahead of the ph2 falling edge, so its
+        capacitors hold the sample from then until the next hold.
+        """
+        times = self.edges(clock) + HOLD_LAG
         if times.size < least:
             raise self.error(f"{times.size} falling edges of {clock}, "
                              f"the measurement needs at least {least}")
         return times
 
     def differential(self):
-        return self[OUTP] - self[OUTN]
+        return self[ADCP] - self[ADCN]
 
     def common_mode(self):
-        return 0.5 * (self[OUTP] + self[OUTN])
+        return 0.5 * (self[ADCP] + self[ADCN])
+
+    def output_differential(self):
+        return self[OUTP] - self[OUTN]
 
 
 def read_waveform(path, names):

@@ -289,16 +289,38 @@ stays open as the row headroom_vg75.
 2.1 Kit pad cell in the benches
 -------------------------------
 
-signoff looks for kit cells in the standard-cell netlist alone, and stops
-on sg13g2_IOPadAnalog. The benches load the mux with the pad's series
-resistor (rppd, 1 um by 2 um) and its junction load (250 fF on the pad,
-4 fF on the core side) instead, one subcircuit in bench/padstandin.spice.
-The deck bench/padcell.sp puts the kit's cell and that same subcircuit side
-by side, and tests/test_padcell.py holds the
-pad voltages within 20 uV and the 10 MHz response within 1 % at every
-corner. The kit's pad clamps also stall the ngspice time step when the mux
-first drives the pad on a sharp edge, so that deck compares the two at the
-operating point and in AC.
+The benches load the mux with a lumped stand-in for sg13g2_IOPadAnalog (the
+pad's series rppd, 1 um by 2 um, 250 fF on the pad and 4 fF on the core
+side), one subcircuit in bench/padstandin.spice. signoff does find the
+kit's cell once it is listed as a [[cell]] whose schematic is the kit's IO
+netlist. The stand-in is kept because ngspice cannot run the kit's cell
+through the padread bench in reasonable time.
+
+The kit's pad was tried in bench/rig.spice, on the schematic before and
+after the injector headroom change. The table below gives the wall time of
+each `signoff sim` run of padread, one ngspice thread each. The node set
+started the clamp gates of the pad at their off levels.
+
+==========  ========  ==============  ============  ====================
+Corner      Circuit   Pad             Time          Result
+==========  ========  ==============  ============  ====================
+typical     before    stand-in        2 min 14 s    error 0.000045 mV
+typical     before    kit             12 min 40 s   stopped, unfinished
+typical     before    kit, node set   2 min 36 s    error 0.000035 mV
+typical     after     kit, node set   13 min 55 s   stopped, unfinished
+slow_cold   before    stand-in        2 min 13 s    error 0.049 mV
+slow_cold   before    kit             under 1 min   no operating point
+slow_cold   before    kit, node set   2 min 47 s    error 0.073 mV
+==========  ========  ==============  ============  ====================
+
+A hand run of the last kit deck reached 1.6 us in 75 s and had not reached
+1.75 us after 300 s, so the time step stalls when the mux enable rises at
+1.65 us and first drives the pad. The transient decks whose mux stays off
+ran with the kit's pad at typical in about the stand-in's time (tone 7 min
+20 s, startup 3 min 45 s). bench/padcell.sp compares the kit's cell with the
+stand-in at the operating point and in AC, and tests/test_padcell.py holds
+the pad voltages within 20 uV and the 10 MHz response within 1 % at every
+corner.
 
 2.2 Pad substrate left floating
 -------------------------------
@@ -339,3 +361,16 @@ therefore starts as the part does after a start from vdd, and recovers in
 about seven holds at typical. The cm measurement skips the first ten holds,
 which the startup row allows for, and the startup bench covers the start
 itself.
+
+2.6 ADC pedestal in the settling figure
+---------------------------------------
+
+The ADC sampler's own switch moves the held differential by about 0.27 %
+of the sample as it opens (1.06 mV at 0.39 V in the settle bench at
+typical, schematic). Read as the value 40 ns into the long hold, with the
+ADC tracking, less the value held after it opens, the settling error was
+1.18 mV at typical on the schematic before the injector headroom change,
+almost all of it that pedestal. The settle measurement now takes both
+values while the ADC tracks, the second 2 ns ahead of the ph2 falling edge,
+and prints the pedestal of each polarity apart. Every other figure uses the
+held value, 1 ns after the ph2 falling edge.

@@ -24,13 +24,13 @@ def run_post(bench, folder):
 
 
 def offset_bench(path):
-    # six holds of 100 ns cycles, differential output 1 mV to 6 mV
+    # six holds of 100 ns cycles, the ADC holding 1 mV to 6 mV from the end of each
     time = np.arange(0, 600.0, 0.1)
     cycle, phase = np.divmod(time, 100.0)
     ph2 = np.interp(phase, [0, 50, 50.5, 95, 95.5, 100], [0, 0, 1.2, 1.2, 0, 0])
-    differential = np.where((phase > 52) & (phase < 97), 1e-3 * (cycle + 1), 0.0)
+    differential = 1e-3 * np.where(phase >= 52, cycle + 1, cycle)
     data = np.column_stack([time * 1e-9, 0.4 + differential / 2, 0.4 - differential / 2, ph2])
-    np.savetxt(path, data, fmt="%.12e", header="time v(outp) v(outn) v(xdut.ph2)", comments="")
+    np.savetxt(path, data, fmt="%.12e", header="time v(adcp) v(adcn) v(xdut.ph2)", comments="")
 
 
 def test_cli_prints_figures(tmp_path):

@@ -3,6 +3,8 @@
 # ==============================================================================
 
 import math
+import shutil
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -10,10 +12,11 @@ import pytest
 from bhasel.post import measure
 from bhasel.waveform import WaveformError
 
+CASES     = Path(__file__).parent / "cases"
 STEP      = 0.1                                 # ns
 VDD       = 1.2
 DESIGN_CM = 0.40
-STARTUP_HOLDS = 10                                    # skipped by the cm measurement
+STARTUP_HOLDS = 10                              # skipped by the cm measurement
 NORMAL    = 45                                  # ns, ph2 high in a 100 ns cycle
 
 
@@ -35,14 +38,16 @@ def level(value, since):
     return value(since) if callable(value) else value
 
 
-def cycle_bench(path, holds, hold_vd, hold_vc=DESIGN_CM, reset_vd=0.0):
+def cycle_bench(path, holds, hold_vd, hold_vc=DESIGN_CM, reset_vd=0.0, pedestal=0.0):
     """Reset then hold in every cycle, with ph2 high for holds[k] ns.
 
     Hold and reset values are per cycle, a constant or a function of the time
-    in ns since the ph2 rising edge (hold) or the cycle start (reset). Outputs
-    follow the hold 5 ns past each ph2 falling edge and rest at reset_vd and
-    the design common mode in reset, so a sample taken before a rising edge
-    sees the reset value.
+    in ns since the ph2 rising edge (hold) or the cycle start (reset). The
+    outputs leave the hold 0.5 ns after each ph2 falling edge starts and rest
+    at reset_vd and the design common mode in reset, so a sample taken before
+    a rising edge sees the reset value. The ADC tracks the outputs from the
+    ph2 rising edge and opens 0.5 ns ahead of the falling edge, then holds
+    until the next rising edge, less the pedestal share of its differential.
     """
     count = len(holds)
     hold_vd, hold_vc, reset_vd = (np.broadcast_to(np.array(values, dtype=object), count)
@@ -50,22 +55,37 @@ def cycle_bench(path, holds, hold_vd, hold_vc=DESIGN_CM, reset_vd=0.0):
     starts = np.concatenate([[0.0], np.cumsum(np.asarray(holds) + 55.0)])
     time = np.arange(round(starts[-1] / STEP) + 1) * STEP
 
+    # outputs
     differential = np.zeros_like(time)
     common = np.full_like(time, DESIGN_CM)
+    previous_end = 0.0
     for cycle, (start, hold) in enumerate(zip(starts, holds)):
-        reset = (time >= start) & (time < start + 50)
-        inside = (time >= start + 50) & (time < start + 55 + hold)
+        reset = (time >= previous_end) & (time < start + 50)
+        inside = (time >= start + 50) & (time < start + 50.5 + hold)
         since = time[inside] - (start + 50.25)
         differential[reset] = level(reset_vd[cycle], time[reset] - start)
         differential[inside] = level(hold_vd[cycle], since)
         common[inside] = level(hold_vc[cycle], since)
+        previous_end = start + 50.5 + hold
+
+    # ADC capacitors
+    adc_differential, adc_common = differential.copy(), common.copy()
+    opens = [start + 50 + hold - 0.5 for start, hold in zip(starts, holds)]
+    closes = [start + 50 for start in starts[1:count]] + [time[-1] + STEP]
+    for opened, closed in zip(opens, closes):
+        index = np.searchsorted(time, opened - STEP / 2)
+        frozen = (time >= opened) & (time < closed)
+        adc_differential[frozen] = (1 - pedestal) * differential[index]
+        adc_common[frozen] = common[index]
 
     write_dat(path, {
         "time":    time * 1e-9,
-        "v(outp)": common + differential / 2,
-        "v(outn)": common - differential / 2,
+        "v(adcp)": adc_common + adc_differential / 2,
+        "v(adcn)": adc_common - adc_differential / 2,
         "v(xdut.ph2)":  clock(time, [(start + 50, start + 50 + hold)
                                 for start, hold in zip(starts, holds)]),
+        "v(outp)": common + differential / 2,
+        "v(outn)": common - differential / 2,
         "v(xdut.ph1e)": clock(time, [(start, start + 40) for start in starts[:-1]]),
     })
 
@@ -158,13 +178,16 @@ def creeping_reset(value, held=None):
     return level
 
 
-def settle_bench(path, polarities, time_constants, residues=None, tail_cycles=5):
+def settle_bench(path, polarities, time_constants, residues=None, tail_cycles=5, origins=None,
+                 pedestal=0.0):
+    """Two long holds, each after a normal hold at origins[k] times its own full scale."""
     residues = residues or {+1: 0.3e-3, -1: -0.5e-3}
+    origins = origins or [-1.0] * len(polarities)
     holds, hold_vd, reset_vd = [], [], []
-    for polarity, tau in zip(polarities, time_constants):
+    for polarity, tau, origin in zip(polarities, time_constants, origins):
         holds += [NORMAL] * 3 + [LONG, NORMAL]
-        hold_vd += [0.0] * 3 + [
-            lambda since, p=polarity, t=tau: p * (0.4 - SWING * np.exp(-since / t)), 0.0]
+        hold_vd += [0.0, 0.0, origin * polarity * 0.4,
+                    lambda since, p=polarity, t=tau: p * (0.4 - SWING * np.exp(-since / t)), 0.0]
         reset_vd += [REFERENCE] * 4 + [creeping_reset(REFERENCE + residues[polarity],
                                                       held=polarity * 0.4)]
 
@@ -173,12 +196,12 @@ def settle_bench(path, polarities, time_constants, residues=None, tail_cycles=5)
     hold_vd += [0.0] * tail_cycles
     reset_vd += [creeping_reset(REFERENCE + 0.1e-3 * (tail_cycles - 1 - cycle))
                  for cycle in range(tail_cycles)]
-    cycle_bench(path, holds, hold_vd, reset_vd=reset_vd)
+    cycle_bench(path, holds, hold_vd, reset_vd=reset_vd, pedestal=pedestal)
 
 
 def settle_error(tau):
-    """Magnitude of vd(40 ns) - vd(LONG - 1 ns) on the exponential tail, in mV."""
-    return 1e3 * SWING * (math.exp(-40 / tau) - math.exp(-(LONG - 1) / tau))
+    """Magnitude of vd(40 ns) - vd(LONG - 2 ns) on the exponential tail, in mV."""
+    return 1e3 * SWING * (math.exp(-40 / tau) - math.exp(-(LONG - 2) / tau))
 
 
 @pytest.mark.parametrize("polarities", [(+1, -1), (-1, +1)])
@@ -199,6 +222,18 @@ def test_settle_picks_worst_in_either_order(tmp_path, polarities, worse):
     assert figures["residue_mv"] == pytest.approx(0.5, abs=1e-9)
 
 
+@pytest.mark.parametrize("pedestal", [0.0025, -0.005])
+def test_settle_keeps_adc_pedestal_apart(tmp_path, pedestal):
+    # the ADC loses a share of the held value as it opens, which the error leaves out
+    settle_bench(tmp_path / "settle.dat", (+1, -1), (10.0, 8.0), pedestal=pedestal)
+    figures = measure("settle", tmp_path)
+
+    assert figures["error_pos_mv"] == pytest.approx(-settle_error(10.0), abs=1e-4)
+    assert figures["error_neg_mv"] == pytest.approx(+settle_error(8.0), abs=1e-4)
+    assert figures["pedestal_pos_mv"] == pytest.approx(-pedestal * 400, abs=1e-4)
+    assert figures["pedestal_neg_mv"] == pytest.approx(+pedestal * 400, abs=1e-4)
+
+
 def test_settle_rejects_same_polarity(tmp_path):
     settle_bench(tmp_path / "settle.dat", (+1, +1), (10.0, 10.0))
     with pytest.raises(WaveformError, match="opposite polarities"):
@@ -214,6 +249,36 @@ def test_settle_rejects_one_long_hold(tmp_path):
 def test_settle_rejects_short_tail(tmp_path):
     settle_bench(tmp_path / "settle.dat", (+1, -1), (10.0, 10.0), tail_cycles=2)
     with pytest.raises(WaveformError, match="3 holds after the last long hold"):
+        measure("settle", tmp_path)
+
+
+@pytest.mark.parametrize("origins, held", [
+    ((-1.0, +1.0), r"-400\.0 mV"),                 # second long hold after the same sign
+    ((-0.5, -1.0), r"-200\.0 mV"),                 # first long hold after half scale
+    ((-1.0, -1.15), r"\+460\.0 mV"),               # over full scale
+    ((0.0, -1.0), r"\+0\.0 mV"),                   # after a zero hold
+])
+def test_settle_rejects_step_not_full_scale(tmp_path, origins, held):
+    settle_bench(tmp_path / "settle.dat", (+1, -1), (10.0, 10.0), origins=origins)
+    with pytest.raises(WaveformError, match=r"hold before the long hold at .* holds " + held
+                       + r", not the other full scale"):
+        measure("settle", tmp_path)
+
+
+def test_settle_accepts_step_within_tolerance(tmp_path):
+    settle_bench(tmp_path / "settle.dat", (+1, -1), (10.0, 10.0), origins=(-0.92, -1.08))
+    assert measure("settle", tmp_path)["error_mv"] == pytest.approx(settle_error(10.0), abs=1e-4)
+
+
+def test_settle_rejects_long_hold_first(tmp_path):
+    settle_bench(tmp_path / "settle.dat", (+1, -1), (10.0, 10.0))
+    text = (tmp_path / "settle.dat").read_text().splitlines()
+
+    # cut the record to start inside the first long hold's ph1, after the earlier holds
+    header, rows = text[0], text[1:]
+    first = next(index for index, row in enumerate(rows) if float(row.split()[0]) >= 300.5e-9)
+    (tmp_path / "settle.dat").write_text("\n".join([header] + rows[first:]) + "\n")
+    with pytest.raises(WaveformError, match=r"no hold before the long hold"):
         measure("settle", tmp_path)
 
 
@@ -257,11 +322,25 @@ def test_cm_needs_20_holds(tmp_path):
 # Start-up
 # ------------------------------------------------------------------------------
 
-# last excursion beyond 10 mV at hold 10, so 11 cycles
-SLOW = (0.405, [795, 500, 300, 150, 60, 25, 11, 9.5, 4, 15, 8, 2, 1, 0.5, 0, 0])
+HOLDS = 24                                      # 2.4 us of start-up record
+
+# last excursion beyond 10 mV at hold 10, so 11 cycles, then 12 holds at the final value
+SLOW = (0.405, [795, 500, 300, 150, 60, 25, 11, 9.5, 4, 15, 8, 2, 1, 0.5] + [0] * 12)
 
 # last excursion at hold 5, so 6 cycles
-FAST = (0.392, [-392, -200, -80, -30, -12, -9, 3, 1, 0, 0, 0, 0, 0, 0, 0, 0])
+FAST = (0.392, [-392, -200, -80, -30, -12, -9, 3, 1] + [0] * 16)
+
+
+def sample_signs(count):
+    """Signs of a 31/64 fs tone's samples, alternating strictly from sample 12 on."""
+    return np.where(np.sin(2 * np.pi * 31 * np.arange(count) / 64 + 1.0) > 0, 1, -1)
+
+
+def rippled(level, high, low, count=HOLDS):
+    """Settled from hold 7 on, with a hold CM that follows the sign of the sample."""
+    offsets = [300, 150, 60, 25, 20, 20] + [0] * (count - 6)
+    ripple = np.where(sample_signs(count) > 0, high, low)
+    return (level, list(np.asarray(offsets, dtype=float) + ripple))
 
 
 def startup_bench(path, case):
@@ -302,9 +381,52 @@ def test_startup_worst_final_keeps_sign(tmp_path, high_rail):
     assert figures["cycles"] == 6
 
 
+@pytest.mark.parametrize("ripple_rail", ["vdd", "vss"])
+@pytest.mark.parametrize("high, low, final", [(+5, -5, -3.0), (+3, -7, -5.0)])
+def test_startup_ripple_with_sample_sign(tmp_path, ripple_rail, high, low, final):
+    # settled at 0.397 V from hold 7, the mean of the ripple is (high + low) / 2
+    for rail in ("vdd", "vss"):
+        case = rippled(0.397, high, low) if rail == ripple_rail else FAST
+        startup_bench(tmp_path / f"startup_{rail}.dat", case)
+    figures = measure("startup", tmp_path)
+
+    assert figures[f"cycles_{ripple_rail}"] == 7
+    assert figures["cycles"] == 7
+    assert figures[f"final_cm_{ripple_rail}_mv"] == pytest.approx(final, abs=1e-9)
+
+
+@pytest.mark.parametrize("count", [HOLDS + 1, HOLDS + 2, HOLDS + 7])
+def test_startup_final_keeps_when_hold_appended(tmp_path, count):
+    figures = {}
+    for length in (HOLDS, count):
+        folder = tmp_path / str(length)
+        folder.mkdir()
+        for rail in ("vdd", "vss"):
+            startup_bench(folder / f"startup_{rail}.dat", rippled(0.397, +5, -5, length))
+        figures[length] = measure("startup", folder)
+
+    assert figures[count]["final_cm_vdd_mv"] == pytest.approx(figures[HOLDS]["final_cm_vdd_mv"],
+                                                              abs=1e-9)
+    assert figures[count]["cycles"] == figures[HOLDS]["cycles"] == 7
+
+
+@pytest.mark.parametrize("moving_rail", ["vdd", "vss"])
+def test_startup_still_moving(tmp_path, moving_rail):
+    # 15 mV a cycle to the end, the final value is the mean of holds 13 to 24
+    moving = (0.6, [-15.0 * hold for hold in range(HOLDS)])
+    for rail in ("vdd", "vss"):
+        startup_bench(tmp_path / f"startup_{rail}.dat", moving if rail == moving_rail else FAST)
+    figures = measure("startup", tmp_path)
+
+    assert figures["cycles"] > 10
+    assert figures[f"cycles_{moving_rail}"] == HOLDS + 1
+    assert figures[f"final_cm_{moving_rail}_mv"] == pytest.approx(-62.5, abs=1e-9)
+    assert figures["final_cm_error_mv"] == pytest.approx(-62.5, abs=1e-9)
+
+
 def test_startup_already_settled_counts_one(tmp_path):
     for rail in ("vdd", "vss"):
-        startup_bench(tmp_path / f"startup_{rail}.dat", (0.4, [3] + [0] * 14))
+        startup_bench(tmp_path / f"startup_{rail}.dat", (0.4, [3] + [0] * (HOLDS - 1)))
     figures = measure("startup", tmp_path)
     assert (figures["cycles"], figures["cycles_vdd"], figures["cycles_vss"]) == (1, 1, 1)
 
@@ -315,10 +437,17 @@ def test_startup_needs_both_files(tmp_path):
         measure("startup", tmp_path)
 
 
-def test_startup_needs_15_holds(tmp_path):
+def test_startup_needs_22_holds(tmp_path):
     startup_bench(tmp_path / "startup_vdd.dat", SLOW)
-    startup_bench(tmp_path / "startup_vss.dat", (0.4, [0] * 14))
-    with pytest.raises(WaveformError, match=r"startup_vss\.dat: 14 falling edges"):
+    startup_bench(tmp_path / "startup_vss.dat", (0.4, [0] * 21))
+    with pytest.raises(WaveformError, match=r"startup_vss\.dat: 21 falling edges.* at least 22"):
+        measure("startup", tmp_path)
+
+
+def test_startup_rejects_garbled_file(tmp_path):
+    startup_bench(tmp_path / "startup_vdd.dat", SLOW)
+    shutil.copy(CASES / "non_numeric.txt", tmp_path / "startup_vss.dat")
+    with pytest.raises(WaveformError, match=r"startup_vss\.dat: line 3 has the non-numeric"):
         measure("startup", tmp_path)
 
 

@@ -1,10 +1,10 @@
 # ==============================================================================
 # test_padcell.py : kit pad cell against the benches' stand-in
 # ==============================================================================
-# signoff takes kit cells from the standard-cell netlist alone, so the benches
-# load the mux with a lumped stand-in for sg13g2_IOPadAnalog. This test runs
-# bench/padcell.sp in ngspice at every locked corner and holds the stand-in
-# to the kit's own cell.
+# The benches load the mux with a lumped stand-in for sg13g2_IOPadAnalog,
+# because ngspice stalls on the kit's cell when the mux first drives it. This
+# test runs bench/padcell.sp in ngspice at every locked corner and holds the
+# stand-in to the kit's own cell.
 
 import os
 import re

@@ -20,6 +20,7 @@ import numpy as np
 REPOSITORY = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(REPOSITORY))
 
+from bhasel.settle import COLUMNS as SETTLE_COLUMNS                      # noqa: E402
 from bhasel.spectrum import RECORD_LENGTH, SETTLING_CYCLES, bin_powers   # noqa: E402
 from bhasel.waveform import OUTPUT_COLUMNS, read_waveform                 # noqa: E402
 
@@ -75,7 +76,7 @@ def startup(folder, output, run):
         waveform = read_waveform(folder / f"startup_{rail}.dat", OUTPUT_COLUMNS)
         axis.plot(waveform.time * 1e6, waveform.common_mode(), label=f"outputs released from {rail}")
     axis.axhline(0.40, color="gray", linestyle=":")
-    label(axis, "time (us)", "output common mode (V)", f"Start-up, {folder.name}")
+    label(axis, "time (us)", "ADC capacitor common mode (V)", f"Start-up, {folder.name}")
     save(figure, output / "startup.png", run)
 
 
@@ -83,7 +84,7 @@ def startup(folder, output, run):
 # Settling after a full-scale step
 # ------------------------------------------------------------------------------
 def settle(folder, output, run):
-    waveform = read_waveform(folder / "settle.dat", OUTPUT_COLUMNS)
+    waveform = read_waveform(folder / "settle.dat", SETTLE_COLUMNS)
     figure, axis = plt.subplots(figsize=(6, 3.2))
     axis.plot(waveform.time * 1e6, waveform["v(outp)"], label="outp")
     axis.plot(waveform.time * 1e6, waveform["v(outn)"], label="outn")
