@@ -13,9 +13,12 @@ a virtual-ground CMFB, which compares the input pair's tail node with that of
 a replica pair whose gates are at ground and steers bounded current
 injectors into the opamp's fold nodes.
 
-Every figure in this datasheet comes from the schematic with estimated wire
-loads, simulated by the sign-off benches named beside it. No layout has been
-drawn yet.
+The core (the opamp with its tail-node detector and replica pair) is drawn
+by layout/core.py, and every whole-circuit figure in this datasheet is
+simulated with the core extracted from that layout (capacitance only) and
+the other blocks as schematics with estimated wire loads, by the sign-off
+benches named beside it. The headroom figures alone come from the
+schematic, because they are read by device name.
 
 2. Pins
 =======
@@ -29,7 +32,7 @@ vdd, vss      supply     1.2 V core rail and ground
 inp, inn      input      differential input, common mode -0.05 V to 0.35 V
 outp, outn    output     held output to the ADC, common mode 0.40 V
 clk           input      10 MHz clock, hold phase while clk is low
-iref          input      10 uA reference current into the NMOS reference
+iref          input      10 uA at typical, the bandgap voltage over an rppd resistor
 test_short    input      both C1 input plates take inp, input-short test
 test_hold     input      freezes the S/H in hold, synchronised to clk
 test_en       input      connects the selected node to the pad
@@ -53,18 +56,25 @@ mode in both phases.
 The capacitors and main currents of the first circuit are given in the
 table below.
 
-==========================  =========  ==================================
+==========================  =========  ==========================================
 Item                        Value      Note
-==========================  =========  ==================================
+==========================  =========  ==========================================
 C1, Cf                      4.0 pF     each side
 C2                          8.0 pF     each side
 Cc                          4.0 pF     Miller capacitor with Rz
+Ccm, Cs                     1.0 pF     CMFB, with 0.5 pF from vcmfb to vdd
 Tail                        314 uA     pair at gm/ID 16
 Cascode branch              70 uA      each side
 Output stage                113 uA     each side
-CM injector                 61 uA      each side, 122 uA at most
+CM injector                 66 uA      each side at typical, mirror 1:3.5
+Injector tail level         0.26 V     slow_cold, 0.31 V at fast_hot
 V2                          0.40 V     50 uA into 8 kohm, 2 pF decoupling
-==========================  =========  ==================================
+==========================  =========  ==========================================
+
+Because iref is the bandgap voltage over an rppd resistor, it scales as
+1/R and V2 = iref R is a ratio of resistors. A fixed 10 uA moves the hold
+CM by the rppd spread over three, which the fixed-iref crossing of the
+characteristics records.
 
 4. Test access
 ==============
@@ -97,4 +107,10 @@ from the same run folders and were drawn by tools/plots.py.
 .. figure:: startup.png
 
    Output common mode after power-up with the outputs released from vdd and
-   from vss, startup bench, typical corner, schematic.
+   from vss, startup bench, typical corner, extracted core.
+
+.. figure:: core_layout.png
+
+   The drawn core, 295 um by 89 um, from layout/core.py. The input pair is
+   a common-centroid ABBA array with dummies, with the replica pair beside
+   it in the same rows and orientation.

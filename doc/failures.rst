@@ -283,6 +283,49 @@ cannot spare. A longer pair (0.4 and 0.5 um) gives 10 and 14 mV. The case
 stays open as the row headroom_vg75.
 
 
+
+1.22 Reset level remembering the last sample
+--------------------------------------------
+
+With the ADC sampler on the outputs, the reset level at ph1e carried about
+16 % of the previous hold (reset residue 64 mV, settle bench at typical,
+schematic). The sampler's track signal was the clock inverted, so it closed
+at the clk falling edge, about a nanosecond before ph1e opened S2 and S3,
+and its capacitor, still holding the last sample, kicked the level that Cf
+stores. The track signal is now ph2 ANDed with the inverted clock, and the
+residue reads 0.017 mV (settle bench, typical, extracted core).
+
+1.23 Hold CM moving with the sample
+-----------------------------------
+
+With the ADC load and the extracted core, the hold CM follows the size of
+the held sample: from -14 mV at a 0.39 V sample to +23 mV at a 0.09 V one
+(cm bench at typical, read on the outputs before the sampler opens). The
+startup count then never settles within its 10 mV band over a record that
+sweeps the envelope of the 31/64 tone, and reads 25 cycles at typical. The
+falling output slews on the class-A sink of the output stage while the
+rising one is pushed by the PMOS, so every hold starts with a CM step that
+the CM loop has only part of the hold to remove. The attempts are in the
+table below, each a schematic run of the cm bench at typical, with the
+spread of the hold CM over the envelope.
+
+=================================================  ==========  ===================================
+Attempt                                            CM spread   Outcome
+=================================================  ==========  ===================================
+As built, extracted core                           37 mV       kept
+As built, schematic                                27 mV       reference
+Without the 0.5 pF on vcmfb                        21 mV       pm_reset_cm 43.5 deg at fast_hot
+Output sink at four units instead of three         13 mV       89 uW over the power row
+Sink gate driven from the source gate by 0.5 pF    11 mV       hold loop unstable (-83 deg)
+=================================================  ==========  ===================================
+
+The class-AB drive (a 0.5 pF capacitor from each output stage's PMOS gate to
+its sink gate, the sink gate restored to vbn in reset) gives the spread
+that the startup band needs, but it adds a path around the Miller
+capacitor, and the hold loop crossed at 53 MHz with no phase margin. It
+needs its own compensation and a review before it is built. The startup
+row stays open until then.
+
 2. Benches and tools
 ====================
 

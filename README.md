@@ -7,7 +7,9 @@ front end of the 10-bit ADC of a low-power microcontroller. It samples at
 which senses the input pair's tail node against a replica pair and steers
 bounded current injectors in the folded-cascode opamp. The circuit is sg13_lv
 MOS, cap_cmim and rppd throughout, with kit standard cells for the clock
-phases and the test decoder.
+phases and the test decoder. The core (opamp, tail-node detector and
+replica pair) is drawn by a script, and every whole-circuit bench simulates
+it as extracted from that layout.
 
 ## Block diagram
 
@@ -30,7 +32,7 @@ phases and the test decoder.
 | bias | circuit/bias.spice | unit-stack references from iref, cascode and injector levels, V2 |
 | ota | circuit/ota.spice | folded-cascode two-stage opamp with bounded CM injectors |
 | cmfb | circuit/cmfb.spice | replica pair and switched-capacitor virtual-ground CMFB |
-| core | circuit/core.spice | ota and cmfb |
+| core | circuit/core.spice, layout/core.py | ota and cmfb, drawn as one layout cell |
 | switches | circuit/switches.spice | sampling, reset and hold switches, C1, Cf, C2 |
 | clkgen | circuit/clkgen.spice | ph1, ph1e, ph2 and complements from kit standard cells |
 | testmux | circuit/testmux.spice | outp, outn, tail or tail_ref onto the analog pad |
@@ -74,11 +76,13 @@ together with every part not built yet.
 ## Set-up
 
 The project needs the sign-off command `signoff`, ngspice with the IHP
-SG13G2 kit under `$PDK_ROOT`, GNU make, and Python 3.11 with numpy, scipy and
-pytest. The last line of a sign-off run is its verdict, and only SIGNOFF PASS
-is signed off. SIGNOFF OPEN means that every failure is on the pending list.
+SG13G2 kit under `$PDK_ROOT`, KLayout's Python module (`$PYTHON_EXE`), GNU
+make, and Python 3.11 with numpy, scipy, gdstk and pytest. The last line of
+a sign-off run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF
+OPEN means that every failure is on the pending list.
 
-The main job, the whole sign-off:
+The main job, the drawn core and the whole sign-off of both
+configurations:
 
     make signoff
 
@@ -86,17 +90,26 @@ The tests, then the whole sign-off, as CI runs them:
 
     make check
 
-One bench at one corner runs as `make tone CORNER=typical`, and `make tables`
-rebuilds the gm/ID tables in gmid/ from ngspice sweeps.
+One bench at one corner runs as `make tone CORNER=typical`. `make layout`
+draws the core into build/layout/core.gds and checks LU.b and the
+wide-metal spacing rules on it, and `make tables` rebuilds the gm/ID
+tables in gmid/ from ngspice sweeps. Two targets run outside CI, and their
+results are recorded in the datasheet: `make crossings` (the loop, cm,
+startup and settle benches at ss with bcs passives at 85 C, at sf and fs,
+at fast_hot with 1.08 V, and with a fixed 10 uA iref at slow_cold and
+fast_hot) and `make mismatch` (300 samples of the cm bench at typical and
+20 at fast_hot).
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | circuit/ | one SPICE subcircuit a block |
-| bench/ | one ngspice deck a bench, named as the sign-off rows name them |
+| bench/ | one ngspice deck a bench, named as the sign-off rows name them, the shared rig with the ADC sampler, and the DC network of the AC benches |
 | bhasel/ | measurements that the decks cannot make (spectrum, settling, offset, CM) |
 | tests/ | tests of the measurements and of the pad stand-in |
 | signoff/ | sign-off configuration, locked limits and the pending list |
-| tools/ | gm/ID table generator and datasheet plots |
+| layout/ | the layout script of the core and the project's own rule check |
+| crossings/ | the configuration of the crossings outside CI |
+| tools/ | gm/ID table generator, datasheet plots and the layout picture |
 | doc/ | datasheet, design review table and design failures |
