@@ -20,8 +20,7 @@ XMrd  fr       fr   vss      vss sg13_lv_nmos w=10u l=1u ng=1   $ diode holds th
 * Switched capacitors
 * ------------------------------------------------------------------------------
 XCcm  tail  vcmfb cap_cmim w=25.8u l=25.8u                       $ Ccm 1.0 pF
-XCs   st    sb    cap_cmim w=25.8u l=25.8u                       $ Cs = Ccm, so the error halves each cycle
-XCx   vcmfb vdd   cap_cmim w=18.3u l=18.3u                       $ 0.5 pF cuts the reset CM loop gain for phase margin
+XCs   st    sb    cap_cmim w=36.5u l=36.5u                       $ Cs = 2 Ccm, so a start-up error falls to a third each cycle
 
 * ------------------------------------------------------------------------------
 * Switches

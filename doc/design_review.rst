@@ -359,3 +359,55 @@ built.
      - Turning the boost off kicks vbp by about 33 mV for 1.5 ns.
      - low
      - Not built.
+
+7. Review of the class-AB sink drive
+====================================
+
+The output stage's sink, class A in the first circuit, was given a drive
+from the source gate through a capacitor, so that a falling output is
+pulled down as hard as a rising one is pushed. The plan of that change
+(with a sink gate refreshed to vbn by a switch in reset and a MOS
+pseudo-resistor for its DC level) was given to a third reviewer with the
+specification and the plan. Its findings and the response to each are
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Response
+     - Test or run
+   * - A1
+     - The pseudo-resistor cannot hold the sink gate against the sink's own
+       gate leakage. In the AC benches, whose hold copy has the switch off,
+       the gate sat 69 to 225 mV below vbn and the sink was nearly off, so
+       the phase margins of the proposal were read on a starved stage.
+     - high
+     - Confirmed (the sink gate read 0.16 V against 0.37 V in the loop
+       bench). The switch and the pseudo-resistor were replaced by a keeper,
+       a 0.15 um by 2 um NMOS with its gate at vdd (about 0.1 Mohm), which
+       holds the gate within 0.4 mV of vbn at every corner. The sink carries
+       105, 114 and 126 uA at slow_cold, typical and fast_hot.
+     - Rows pm_hold, pm_reset, pm_cm and pm_reset_cm on the extracted core;
+       row headroom.
+   * - A2
+     - The refresh switch's resistance puts a pole inside the reset loop's
+       band, and through it op's CM reaches vbn.
+     - medium
+     - The switch is gone. The keeper's corner lies near 2 MHz, under every
+       crossing.
+     - Rows pm_reset and pm_reset_cm.
+   * - A3
+     - The refresh switch's noise, stored on Cf through the sink, is about
+       0.4e3 uV2 at slow, 85 C.
+     - low
+     - The switch is gone. The keeper's noise on the sink gate lies below
+       2 MHz, where the loop gain is large, and the noise bench counts it.
+     - Row noise.
+
+The reviewer also found the charge injection of the refresh switch under
+1 mV, and the droop of the floating gate in a frozen hold harmless. Both
+points no longer apply to the keeper.

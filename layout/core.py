@@ -32,8 +32,10 @@ MOS = [
     ("XM4n",  "pmos", "fn",       "vinj",  "vdd",      42,    1,    8),
     ("XM7p",  "pmos", "outp",     "op",    "vdd",      90,    0.3,  9),
     ("XM7n",  "pmos", "outn",     "on",    "vdd",      90,    0.3,  9),
-    ("XM8p",  "nmos", "outp",     "vbn",   "vss",      27.9,  1,    3),
-    ("XM8n",  "nmos", "outn",     "vbn",   "vss",      27.9,  1,    3),
+    ("XM8p",  "nmos", "outp",     "g8p",   "vss",      27.9,  1,    3),
+    ("XM8n",  "nmos", "outn",     "g8n",   "vss",      27.9,  1,    3),
+    ("XMbp",  "nmos", "g8p",      "vdd",   "vbn",      0.15,  2,    1),
+    ("XMbn",  "nmos", "g8n",      "vdd",   "vbn",      0.15,  2,    1),
     ("XMr0",  "pmos", "tail_ref", "vbp",   "rs",       9.5,   1,    1),
     ("XMr1",  "pmos", "rs",       "vbp",   "vdd",      9.5,   1,    1),
     ("XMrp",  "pmos", "fr",       "vss",   "tail_ref", 6.67,  0.3,  1),
@@ -54,8 +56,9 @@ CAPS = [
     ("XCcp",  "op",   "zp",    51.6),
     ("XCcn",  "on",   "zn",    51.6),
     ("XCcm",  "tail", "vcmfb", 25.8),
-    ("XCs",   "st",   "sb",    25.8),
-    ("XCx",   "vcmfb", "vdd",  18.3),
+    ("XCs",   "st",   "sb",    36.5),
+    ("XCbp",  "g8p",  "op",    18.3),
+    ("XCbn",  "g8n",  "on",    18.3),
 ]
 
 #          name     ends             w     l
@@ -77,7 +80,7 @@ PORTS = ["vdd", "vss", "gp", "gn", "outp", "outn", "tail", "tail_ref", "vcmb", "
 PMOS_ROW = ["XM7p", "XM6p", "XM4p", "XMkp", "pair", "replica", "XMr0", "XMr1", "XM0",
             "XMkn", "XM4n", "XM6n", "XM7n", "XMd", "XMdd", "XS1p", "XS2p", "XS3p", "XS4p"]
 NMOS_ROW = ["XM8p", "XM3p", "XM5p", "XRzp", "XMjt", "XMja", "XMjb", "XMrd", "XM5n", "XM3n",
-            "XM8n", "XRzn", "XS1n", "XS2n", "XS3n", "XS4n", "XCcp", "XCcn", "XCx", "XCcm", "XCs"]
+            "XM8n", "XRzn", "XS1n", "XS2n", "XS3n", "XS4n", "XMbp", "XMbn", "XCcp", "XCcn", "XCbp", "XCbn", "XCcm", "XCs"]
 
 # Common-centroid order of the input pair in two-finger units, A for XM1p
 PAIR_ORDER = "ABBA"
