@@ -17,10 +17,12 @@ Bhasel settle bench: full-scale steps into long holds, both polarities
 * 0.8 V differential step. The long holds from 1.0 us and 2.0 us go negative
 * and positive. From 2.36 us the input is zero, so the last reset gives the
 * reference residue. hold is raised in ph1 and lowered 300 ns later, and the
-* synchroniser stretches one hold phase to about 350 ns.
-Vsp    sp     0  pwl(0 {vicm+ampl} 0.96u {vicm+ampl} 0.965u {vicm-ampl}
+* synchroniser stretches one hold phase to about 350 ns. The input starts at
+* zero, because with the extracted core ngspice found no operating point at
+* slow_cold with the input at full scale.
+Vsp    sp     0  pwl(0 {vicm} 0.5u {vicm} 0.505u {vicm+ampl} 0.96u {vicm+ampl} 0.965u {vicm-ampl}
 +                    1.96u {vicm-ampl} 1.965u {vicm+ampl} 2.36u {vicm+ampl} 2.365u {vicm})
-Vsn    sn     0  pwl(0 {vicm-ampl} 0.96u {vicm-ampl} 0.965u {vicm+ampl}
+Vsn    sn     0  pwl(0 {vicm} 0.5u {vicm} 0.505u {vicm-ampl} 0.96u {vicm-ampl} 0.965u {vicm+ampl}
 +                    1.96u {vicm+ampl} 1.965u {vicm-ampl} 2.36u {vicm-ampl} 2.365u {vicm})
 Vshort shorts 0  0
 Vhold  holds  0  pwl(0 0 0.87u 0 0.8702u {vdd} 1.17u {vdd} 1.1702u 0

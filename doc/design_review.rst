@@ -157,8 +157,10 @@ covered in sections 4 and 5.
   device whose gate is vcmb, so the injector tail rests near 0.26 V.
 - The fold cascodes and their bias diode are twice as wide, and the
   injector mirror is 1:3.5.
-- The CMFB transmission gates are four times wider, and a 0.5 pF
-  capacitor from vcmfb to vdd lowers the CM loop gain.
+- The CMFB transmission gates are four times wider, and Cs is 2 pF,
+  twice Ccm.
+- Each output stage's sink gate follows its source gate through 0.5 pF,
+  held at vbn at DC by a long NMOS keeper (class-AB sink).
 - The decoupling on vbp and iref is 0.25 pF, for a faster start.
 - The drawn core has no wire estimates. Every whole-circuit bench
   simulates it as extracted from its layout.
@@ -284,8 +286,10 @@ findings and the response to each are below.
      - Start-up meets 10 cycles with no margin, V2 setting the count.
      - high
      - A V2 leg at twice the current and a V2 power-up boost were tried
-       (failures list). Neither improved the count once the whole circuit
-       ran, and neither was kept.
+       (failures list) and not kept. The count was set by the hold CM moving
+       with the sample and by the CMFB's recovery from its uncharged start.
+       The class-AB sink (section 7) and Cs at twice Ccm bring it to 10, 9
+       and 9 cycles at typical, slow_cold and fast_hot, extracted.
      - Rows startup and startup_level.
    * - N3
      - A replica source follower for V2 has 0.15 to 0.27 V left for its

@@ -319,12 +319,26 @@ Output sink at four units instead of three         13 mV       89 uW over the po
 Sink gate driven from the source gate by 0.5 pF    11 mV       hold loop unstable (-83 deg)
 =================================================  ==========  ===================================
 
-The class-AB drive (a 0.5 pF capacitor from each output stage's PMOS gate to
-its sink gate, the sink gate restored to vbn in reset) gives the spread
-that the startup band needs, but it adds a path around the Miller
-capacitor, and the hold loop crossed at 53 MHz with no phase margin. It
-needs its own compensation and a review before it is built. The startup
-row stays open until then.
+The first class-AB drive (a 0.5 pF capacitor from each output stage's PMOS
+gate to its sink gate, the sink gate restored to vbn by a switch in reset)
+read as unstable in hold, because the AC bench holds the switch open and
+the sink gate then found its DC level from leakage, 0.16 V against 0.37 V,
+with the sink nearly off. A long NMOS keeper (0.15 um by 2 um, gate at vdd)
+now holds each sink gate at vbn at DC and below about 2 MHz, in place of
+the switch. With it the hold CM spread is 7 mV once settled (cm bench,
+typical, schematic), and the loop margins grow (section 1.24).
+
+1.24 Start-up with the class-AB sink
+------------------------------------
+
+With the class-AB sink the outputs come down in two or three cycles, but
+the CM then undershot by about 300 mV and recovered by 0.6 a cycle, the
+charge-sharing ratio of the CMFB with the 0.5 pF capacitor on vcmfb. That
+capacitor was removed, since the reset CM loop now has 57 degrees at
+fast_hot without it, and Cs was doubled to 2 pF, so each cycle leaves a
+third of the error. The startup bench then gives 10, 9 and 9 cycles at
+typical, slow_cold and fast_hot on the extracted core (signoff sim), within
+the limit of 10.
 
 2. Benches and tools
 ====================
