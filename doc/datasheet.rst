@@ -62,10 +62,10 @@ Item                        Value      Note
 C1, Cf                      4.0 pF     each side
 C2                          8.0 pF     each side
 Cc                          4.0 pF     Miller capacitor with Rz
-Ccm, Cs                     1.0 pF     CMFB, with 0.5 pF from vcmfb to vdd
+Ccm, Cs                     1.0, 2.0   pF, CMFB
 Tail                        314 uA     pair at gm/ID 16
 Cascode branch              70 uA      each side
-Output stage                113 uA     each side
+Output stage                113 uA     each side, class-AB sink through 0.5 pF
 CM injector                 66 uA      each side at typical, mirror 1:3.5
 Injector tail level         0.26 V     slow_cold, 0.31 V at fast_hot
 V2                          0.40 V     50 uA into 8 kohm, 2 pF decoupling

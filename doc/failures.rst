@@ -271,6 +271,8 @@ fast_hot against 45 (loop bench, signoff sim), 4 to 5 degrees below the
 schematic. A 0.5 pF capacitor from vcmfb to vdd lowers the CM loop gain and
 brings it to 45.8 degrees. Its bottom plate is on vdd, because a plate on
 vss left a Metal5 notch of 0.41 um in the drawn core.
+The capacitor was removed again once the class-AB sink of section 1.23
+gave the CM loops more margin (section 1.24).
 
 1.21 First stage at fast_hot with the virtual ground 75 mV low
 --------------------------------------------------------------
