@@ -62,7 +62,8 @@ Item                        Value      Note
 C1, Cf                      4.0 pF     each side
 C2                          8.0 pF     each side
 Cc                          4.0 pF     Miller capacitor with Rz
-Ccm, Cs                     1.0, 2.0   pF, CMFB
+Ccm                         1.0 pF     CMFB, tail to vcmfb
+Cs                          2.0 pF     CMFB, refreshed to tail_ref - vcmb
 Tail                        314 uA     pair at gm/ID 16
 Cascode branch              70 uA      each side
 Output stage                113 uA     each side, class-AB sink through 0.5 pF
