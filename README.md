@@ -40,38 +40,44 @@ it as extracted from that layout.
 
 ## Results
 
-The table below gives each row of the specification as the last whole
-sign-off run measured it (`signoff run signoff/bhasel.toml` on the circuit
-of this commit, with the mismatch samples at typical). Every figure is from
-the schematic with estimated wire loads, none from an extracted layout or
-the model. The noise figure is an estimate from .noise plus sampled kT/C.
+The table below gives each row of the specification, and the project's
+own rows, as the last whole sign-off run measured them (`signoff run
+signoff/bhasel.toml` on the circuit of this commit, mismatch samples at
+typical). Every whole-circuit figure is simulated with the core extracted
+from its layout (capacitance only) and the other blocks as schematics with
+estimated wire loads. The headroom rows are read on the schematic, by device
+name. The noise figure is an estimate from .noise plus sampled kT/C, read on
+the ADC capacitor, with the ADC sampler's own noise left out. The drawn
+core signs off on its own (`signoff run signoff/bhasel_core.toml`, DRC,
+LVS and core_pm_hold extracted: 94.6, 103.8 and 86.0 degrees at typical,
+slow_cold and fast_hot).
 
 | Row | Limit | typical | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| function_typical, SINAD (dB) | at least 58 | 75.98 | | | met |
-| function, SINAD (dB) | at least 58 | 75.98 | 26.9 | 74.5 | pending, slow_cold |
-| thd (dBc) | at most -60 | -77.1 | -27.1 | -74.7 | pending, slow_cold |
-| settling (mV) | at most 1 | 0.20 | 19.9 | 0.67 | pending, slow_cold |
-| noise, estimate (uV) | at most 150 | | 281 at 85 C | | pending |
-| hold_cm (mV) | -60 to 60 | +20 | +523 | -33 | pending, slow_cold |
-| hold_cm_mismatch, worst of 20 (mV) | -60 to 60 | +37.7 | | | met |
-| offset, mean and 3 sigma of 20 (mV) | -15 to 15 | -10.8 to +9.0 | | | met |
-| power (mW) | at most 1.2 | 1.190 | | | met |
-| pm_hold (deg) | at least 55 | 80.9 | 89.7 | 74.9 | met |
-| pm_reset (deg) | at least 45 | 75.6 | 75.7 | 64.2 | met |
-| pm_cm (deg) | at least 45 | 64.2 | 79.3 | 59.1 | met |
-| startup (cycles) | at most 10 | 18 | 20 | 8 | pending |
-| startup_level, project row (mV) | -60 to 60 | +12 | +498 | -28 | pending, slow_cold |
-| pad_reading (mV) | at most 1 | 0.00005 | 0.072 | 0.00007 | met |
-| thd_typical, stretch (dBc) | at most -66 | -77.1 | | | met |
+| function_typical, SINAD (dB) | at least 58 | 79.87 | | | met |
+| function, SINAD (dB) | at least 58 | 79.87 | 79.18 | 62.81 | met |
+| thd (dBc) | at most -60 | -81.0 | -80.2 | -62.8 | met |
+| settling (mV) | at most 1 | 0.46 | 0.21 | 0.63 | met |
+| noise, estimate (uV) | at most 150 | | 201 at 85 C | | pending |
+| hold_cm (mV) | -60 to 60 | +14.6 | +56.6 | -48.0 | met |
+| hold_cm_mismatch, worst of 20 (mV) | -60 to 60 | +38.9 | | | met |
+| offset, 3 sigma of 20 (mV) | -15 to 15 | -7.8 to +8.4 | | | met |
+| power (mW) | at most 1.2 | 1.188 | | | met |
+| pm_hold (deg) | at least 55 | 94.4 | 102.8 | 88.2 | met |
+| pm_reset (deg) | at least 45 | 99.3 | 109.6 | 88.2 | met |
+| pm_cm (deg) | at least 45 | 69.7 | 72.8 | 65.8 | met |
+| pm_reset_cm, project row (deg) | at least 45 | 60.9 | 63.9 | 57.0 | met |
+| startup (cycles) | at most 10 | 10 | 9 | 9 | met |
+| startup_level, project row (mV) | -60 to 60 | +7.8 | +45.2 | -44.3 | met |
+| pad_reading (mV) | at most 1 | 0.0002 | 0.0009 | 0.0002 | met |
+| headroom, project row (mV) | at least 25 | 94.0 | 39.1 | 57.4 | met |
+| headroom_vg75, project row (mV) | at least 50 | | | 4.2 | pending |
+| thd_typical, stretch (dBc) | at most -66 | -81.0 | | | met |
 
-At slow_cold the benches start from a DC state with both outputs near vdd,
-and the output CM has not recovered when the measurement begins, which
-accounts for every slow_cold miss but noise. The model, the test controller and its flow
-are not built yet, and their rows stand in signoff/pending.
-
-Rows not met stand in signoff/pending with their best figure and the reason,
-together with every part not built yet.
+Rows not met stand in signoff/pending with their best figure and the
+reason, together with every part not built yet: the model, the test
+controller with its bench and flow, and the planted faults that go with
+them.
 
 ## Set-up
 
