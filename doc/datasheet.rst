@@ -53,7 +53,7 @@ and C2 is recharged to V2. The differential charge of C1 moves onto Cf,
 and the output common mode is V2 plus three times the virtual-ground common
 mode in both phases.
 
-The capacitors and main currents of the first circuit are given in the
+The capacitors and main currents of the circuit are given in the
 table below.
 
 ==========================  =========  ==========================================
@@ -98,12 +98,12 @@ from the same run folders and were drawn by tools/plots.py.
 .. figure:: tone_spectrum.png
 
    Spectrum of the 64 hold samples of a full-scale 31/64 fs tone, tone
-   bench, typical corner, schematic.
+   bench, typical corner, extracted core.
 
 .. figure:: settle.png
 
    Outputs with full-scale steps of both signs and long holds, settle bench,
-   typical corner, schematic.
+   typical corner, extracted core.
 
 .. figure:: startup.png
 
