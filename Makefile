@@ -35,6 +35,8 @@ doc/core_layout.png: layout
 # ------------------------------------------------------------------------------
 # Runs outside CI, whose results are recorded in the datasheet
 # ------------------------------------------------------------------------------
+# The loop bench takes no part in the fixed-iref case, since its margins do
+# not follow iref.
 CROSSED = loop cm startup settle
 
 crossings: layout
@@ -42,7 +44,7 @@ crossings: layout
 	signoff sim crossings/crossings.toml $(CROSSED) -j 4 --out build/crossings/passives || status=1; \
 	signoff sim $(CONFIG) $(CROSSED) --corner fast_hot --at vdd=1.08 --samples 0 -j 4 \
 	    --out build/crossings/fast_hot_low || status=1; \
-	signoff sim $(CONFIG) $(CROSSED) --corner slow_cold,fast_hot --at iref_fixed=1 --samples 0 -j 4 \
+	signoff sim $(CONFIG) cm startup settle --corner slow_cold,fast_hot --at iref_fixed=1 --samples 0 -j 4 \
 	    --out build/crossings/fixed_iref || status=1; \
 	exit $$status
 

@@ -115,3 +115,35 @@ from the same run folders and were drawn by tools/plots.py.
    The drawn core, 295 um by 89 um, from layout/core.py. The input pair is
    a common-centroid ABBA array with dummies, with the replica pair beside
    it in the same rows and orientation.
+
+6. Crossings and mismatch outside CI
+====================================
+
+The crossings below were run once by `make crossings` on the circuit of
+this revision, with the core extracted. They are not part of CI. The table
+gives the figures of the loop, cm, startup and settle benches, each against
+the same limits as the locked rows.
+
+=======================  =======  =====  ========  =======  =======  ========  ========
+Crossing                 pm_hold  pm_cm  pm_reset  hold_cm  startup  level     settling
+                         (deg)    (deg)  _cm (deg) (mV)     (cycles) (mV)      (mV)
+=======================  =======  =====  ========  =======  =======  ========  ========
+ss, 85 C, 1.08 V, bcs    87.5     67.4   55.9      +26.3    8        +20.5     0.09
+sf, 27 C, 1.2 V          95.0     70.1   60.7      +21.2    10       +16.4     0.29
+fs, 27 C, 1.2 V          94.3     70.2   61.3      +6.0     10       -0.3      0.58
+ff, 85 C, 1.08 V, bcs    88.4     67.0   57.0      -35.3    9        -32.1     0.36
+slow_cold, fixed iref    not run  -      -         +94.7    10       +83.4     0.21
+fast_hot, fixed iref     not run  -      -         -87.6    8        -85.2     0.60
+=======================  =======  =====  ========  =======  =======  ========  ========
+
+Every crossing meets every row with iref tracking rppd. With a fixed 10 uA
+iref the hold CM misses its 60 mV limit at slow_cold and fast_hot, because
+V2 is then no longer a ratio of resistors. The iref pin must therefore be
+the bandgap voltage over an rppd resistor, and the fixed-iref case stands in
+signoff/pending.
+
+The cm bench was run with 20 mismatch samples at fast_hot by `make
+mismatch`. The hold CM error ranged from -65.4 to -24.3 mV (sigma 10.7 mV,
+nominal -47.3 mV), and one sample of 20 lies outside the 60 mV limit. The
+locked row hold_cm_mismatch is judged at typical (worst of 20: +38.9 mV).
+The 300 samples at typical of the same target have not been run.
