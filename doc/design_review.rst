@@ -188,8 +188,8 @@ unless the row says extracted.
      - high
      - Injector reference at the injector's own density over a triode
        device, so the pair has 0.22 V of drain voltage at slow_cold. Wider
-       CMFB gates, smaller bias decoupling. Five start-up attempts are in
-       the failures list.
+       CMFB gates, smaller bias decoupling, Cs at twice Ccm and a class-AB
+       output sink. The start-up attempts are in the failures list.
      - Rows startup and startup_level at every corner. Row headroom, the
        smallest saturation margin of the opamp, CMFB and bias, at least
        25 mV at every corner.
