@@ -50,135 +50,30 @@ set num_threads=1
 
 * design virtual ground
 op
+set pmos = ( xota.xm0 xota.xm1p xota.xm1n xota.xm6p xota.xm6n xota.xm4p xota.xm4n xota.xm7p xota.xm7n xcmfb.xmr0 xcmfb.xmrp xcmfb.xmrn xbias.xmp2 xbias.xmp3 xbias.xmp4 )
+set nmos = ( xota.xm3p xota.xm3n xota.xm5p xota.xm5n xota.xmjt xota.xmja xota.xmjb xota.xm8p xota.xm8n xbias.xmc5 )
 let margin_mv = 1e9
-set margin_mv_device = none
-let margin = 1e3*(abs(@n.xota.xm0.nsg13_lv_pmos[vds]) - abs(@n.xota.xm0.nsg13_lv_pmos[vdss]))
-if margin < margin_mv
-  let margin_mv = margin
-  set margin_mv_device = xota.xm0
+set margin_device = none
+foreach dev $pmos
+  set vds = @n.{$dev}.nsg13_lv_pmos[vds]
+  set vdss = @n.{$dev}.nsg13_lv_pmos[vdss]
+  let margin = 1e3*(abs($vds) - abs($vdss))
+  if margin < margin_mv
+    let margin_mv = margin
+    set margin_device = $dev
+  end
 end
-let margin = 1e3*(abs(@n.xota.xm1p.nsg13_lv_pmos[vds]) - abs(@n.xota.xm1p.nsg13_lv_pmos[vdss]))
-if margin < margin_mv
-  let margin_mv = margin
-  set margin_mv_device = xota.xm1p
-end
-let margin = 1e3*(abs(@n.xota.xm1n.nsg13_lv_pmos[vds]) - abs(@n.xota.xm1n.nsg13_lv_pmos[vdss]))
-if margin < margin_mv
-  let margin_mv = margin
-  set margin_mv_device = xota.xm1n
-end
-let margin = 1e3*(abs(@n.xota.xm3p.nsg13_lv_nmos[vds]) - abs(@n.xota.xm3p.nsg13_lv_nmos[vdss]))
-if margin < margin_mv
-  let margin_mv = margin
-  set margin_mv_device = xota.xm3p
-end
-let margin = 1e3*(abs(@n.xota.xm3n.nsg13_lv_nmos[vds]) - abs(@n.xota.xm3n.nsg13_lv_nmos[vdss]))
-if margin < margin_mv
-  let margin_mv = margin
-  set margin_mv_device = xota.xm3n
-end
-let margin = 1e3*(abs(@n.xota.xm5p.nsg13_lv_nmos[vds]) - abs(@n.xota.xm5p.nsg13_lv_nmos[vdss]))
-if margin < margin_mv
-  let margin_mv = margin
-  set margin_mv_device = xota.xm5p
-end
-let margin = 1e3*(abs(@n.xota.xm5n.nsg13_lv_nmos[vds]) - abs(@n.xota.xm5n.nsg13_lv_nmos[vdss]))
-if margin < margin_mv
-  let margin_mv = margin
-  set margin_mv_device = xota.xm5n
-end
-let margin = 1e3*(abs(@n.xota.xm6p.nsg13_lv_pmos[vds]) - abs(@n.xota.xm6p.nsg13_lv_pmos[vdss]))
-if margin < margin_mv
-  let margin_mv = margin
-  set margin_mv_device = xota.xm6p
-end
-let margin = 1e3*(abs(@n.xota.xm6n.nsg13_lv_pmos[vds]) - abs(@n.xota.xm6n.nsg13_lv_pmos[vdss]))
-if margin < margin_mv
-  let margin_mv = margin
-  set margin_mv_device = xota.xm6n
-end
-let margin = 1e3*(abs(@n.xota.xmjt.nsg13_lv_nmos[vds]) - abs(@n.xota.xmjt.nsg13_lv_nmos[vdss]))
-if margin < margin_mv
-  let margin_mv = margin
-  set margin_mv_device = xota.xmjt
-end
-let margin = 1e3*(abs(@n.xota.xmja.nsg13_lv_nmos[vds]) - abs(@n.xota.xmja.nsg13_lv_nmos[vdss]))
-if margin < margin_mv
-  let margin_mv = margin
-  set margin_mv_device = xota.xmja
-end
-let margin = 1e3*(abs(@n.xota.xmjb.nsg13_lv_nmos[vds]) - abs(@n.xota.xmjb.nsg13_lv_nmos[vdss]))
-if margin < margin_mv
-  let margin_mv = margin
-  set margin_mv_device = xota.xmjb
-end
-let margin = 1e3*(abs(@n.xota.xm4p.nsg13_lv_pmos[vds]) - abs(@n.xota.xm4p.nsg13_lv_pmos[vdss]))
-if margin < margin_mv
-  let margin_mv = margin
-  set margin_mv_device = xota.xm4p
-end
-let margin = 1e3*(abs(@n.xota.xm4n.nsg13_lv_pmos[vds]) - abs(@n.xota.xm4n.nsg13_lv_pmos[vdss]))
-if margin < margin_mv
-  let margin_mv = margin
-  set margin_mv_device = xota.xm4n
-end
-let margin = 1e3*(abs(@n.xota.xm7p.nsg13_lv_pmos[vds]) - abs(@n.xota.xm7p.nsg13_lv_pmos[vdss]))
-if margin < margin_mv
-  let margin_mv = margin
-  set margin_mv_device = xota.xm7p
-end
-let margin = 1e3*(abs(@n.xota.xm7n.nsg13_lv_pmos[vds]) - abs(@n.xota.xm7n.nsg13_lv_pmos[vdss]))
-if margin < margin_mv
-  let margin_mv = margin
-  set margin_mv_device = xota.xm7n
-end
-let margin = 1e3*(abs(@n.xota.xm8p.nsg13_lv_nmos[vds]) - abs(@n.xota.xm8p.nsg13_lv_nmos[vdss]))
-if margin < margin_mv
-  let margin_mv = margin
-  set margin_mv_device = xota.xm8p
-end
-let margin = 1e3*(abs(@n.xota.xm8n.nsg13_lv_nmos[vds]) - abs(@n.xota.xm8n.nsg13_lv_nmos[vdss]))
-if margin < margin_mv
-  let margin_mv = margin
-  set margin_mv_device = xota.xm8n
-end
-let margin = 1e3*(abs(@n.xcmfb.xmr0.nsg13_lv_pmos[vds]) - abs(@n.xcmfb.xmr0.nsg13_lv_pmos[vdss]))
-if margin < margin_mv
-  let margin_mv = margin
-  set margin_mv_device = xcmfb.xmr0
-end
-let margin = 1e3*(abs(@n.xcmfb.xmrp.nsg13_lv_pmos[vds]) - abs(@n.xcmfb.xmrp.nsg13_lv_pmos[vdss]))
-if margin < margin_mv
-  let margin_mv = margin
-  set margin_mv_device = xcmfb.xmrp
-end
-let margin = 1e3*(abs(@n.xcmfb.xmrn.nsg13_lv_pmos[vds]) - abs(@n.xcmfb.xmrn.nsg13_lv_pmos[vdss]))
-if margin < margin_mv
-  let margin_mv = margin
-  set margin_mv_device = xcmfb.xmrn
-end
-let margin = 1e3*(abs(@n.xbias.xmp2.nsg13_lv_pmos[vds]) - abs(@n.xbias.xmp2.nsg13_lv_pmos[vdss]))
-if margin < margin_mv
-  let margin_mv = margin
-  set margin_mv_device = xbias.xmp2
-end
-let margin = 1e3*(abs(@n.xbias.xmp3.nsg13_lv_pmos[vds]) - abs(@n.xbias.xmp3.nsg13_lv_pmos[vdss]))
-if margin < margin_mv
-  let margin_mv = margin
-  set margin_mv_device = xbias.xmp3
-end
-let margin = 1e3*(abs(@n.xbias.xmp4.nsg13_lv_pmos[vds]) - abs(@n.xbias.xmp4.nsg13_lv_pmos[vdss]))
-if margin < margin_mv
-  let margin_mv = margin
-  set margin_mv_device = xbias.xmp4
-end
-let margin = 1e3*(abs(@n.xbias.xmc5.nsg13_lv_nmos[vds]) - abs(@n.xbias.xmc5.nsg13_lv_nmos[vdss]))
-if margin < margin_mv
-  let margin_mv = margin
-  set margin_mv_device = xbias.xmc5
+foreach dev $nmos
+  set vds = @n.{$dev}.nsg13_lv_nmos[vds]
+  set vdss = @n.{$dev}.nsg13_lv_nmos[vdss]
+  let margin = 1e3*(abs($vds) - abs($vdss))
+  if margin < margin_mv
+    let margin_mv = margin
+    set margin_device = $dev
+  end
 end
 echo "margin_mv = $&margin_mv"
-echo "margin_device: $margin_mv_device"
+echo "margin_device: $margin_device"
 let out_cm_mv = 1e3*(0.5*(v(outp) + v(outn)) - 0.40)
 let vcmfb_offset_mv = 1e3*(v(vcmfb) - v(vcmb))
 echo "out_cm_mv = $&out_cm_mv"
@@ -188,54 +83,29 @@ echo "vcmfb_offset_mv = $&vcmfb_offset_mv"
 alterparam vgcm = -0.075
 reset
 op
+set pmos = ( xota.xm0 xota.xm1p xota.xm1n xota.xm6p xota.xm6n )
+set nmos = ( xota.xm3p xota.xm3n xota.xm5p xota.xm5n )
 let margin_vg75_mv = 1e9
-set margin_vg75_mv_device = none
-let margin = 1e3*(abs(@n.xota.xm0.nsg13_lv_pmos[vds]) - abs(@n.xota.xm0.nsg13_lv_pmos[vdss]))
-if margin < margin_vg75_mv
-  let margin_vg75_mv = margin
-  set margin_vg75_mv_device = xota.xm0
+set margin_vg75_device = none
+foreach dev $pmos
+  set vds = @n.{$dev}.nsg13_lv_pmos[vds]
+  set vdss = @n.{$dev}.nsg13_lv_pmos[vdss]
+  let margin = 1e3*(abs($vds) - abs($vdss))
+  if margin < margin_vg75_mv
+    let margin_vg75_mv = margin
+    set margin_vg75_device = $dev
+  end
 end
-let margin = 1e3*(abs(@n.xota.xm1p.nsg13_lv_pmos[vds]) - abs(@n.xota.xm1p.nsg13_lv_pmos[vdss]))
-if margin < margin_vg75_mv
-  let margin_vg75_mv = margin
-  set margin_vg75_mv_device = xota.xm1p
-end
-let margin = 1e3*(abs(@n.xota.xm1n.nsg13_lv_pmos[vds]) - abs(@n.xota.xm1n.nsg13_lv_pmos[vdss]))
-if margin < margin_vg75_mv
-  let margin_vg75_mv = margin
-  set margin_vg75_mv_device = xota.xm1n
-end
-let margin = 1e3*(abs(@n.xota.xm3p.nsg13_lv_nmos[vds]) - abs(@n.xota.xm3p.nsg13_lv_nmos[vdss]))
-if margin < margin_vg75_mv
-  let margin_vg75_mv = margin
-  set margin_vg75_mv_device = xota.xm3p
-end
-let margin = 1e3*(abs(@n.xota.xm3n.nsg13_lv_nmos[vds]) - abs(@n.xota.xm3n.nsg13_lv_nmos[vdss]))
-if margin < margin_vg75_mv
-  let margin_vg75_mv = margin
-  set margin_vg75_mv_device = xota.xm3n
-end
-let margin = 1e3*(abs(@n.xota.xm5p.nsg13_lv_nmos[vds]) - abs(@n.xota.xm5p.nsg13_lv_nmos[vdss]))
-if margin < margin_vg75_mv
-  let margin_vg75_mv = margin
-  set margin_vg75_mv_device = xota.xm5p
-end
-let margin = 1e3*(abs(@n.xota.xm5n.nsg13_lv_nmos[vds]) - abs(@n.xota.xm5n.nsg13_lv_nmos[vdss]))
-if margin < margin_vg75_mv
-  let margin_vg75_mv = margin
-  set margin_vg75_mv_device = xota.xm5n
-end
-let margin = 1e3*(abs(@n.xota.xm6p.nsg13_lv_pmos[vds]) - abs(@n.xota.xm6p.nsg13_lv_pmos[vdss]))
-if margin < margin_vg75_mv
-  let margin_vg75_mv = margin
-  set margin_vg75_mv_device = xota.xm6p
-end
-let margin = 1e3*(abs(@n.xota.xm6n.nsg13_lv_pmos[vds]) - abs(@n.xota.xm6n.nsg13_lv_pmos[vdss]))
-if margin < margin_vg75_mv
-  let margin_vg75_mv = margin
-  set margin_vg75_mv_device = xota.xm6n
+foreach dev $nmos
+  set vds = @n.{$dev}.nsg13_lv_nmos[vds]
+  set vdss = @n.{$dev}.nsg13_lv_nmos[vdss]
+  let margin = 1e3*(abs($vds) - abs($vdss))
+  if margin < margin_vg75_mv
+    let margin_vg75_mv = margin
+    set margin_vg75_device = $dev
+  end
 end
 echo "margin_vg75_mv = $&margin_vg75_mv"
-echo "margin_vg75_device: $margin_vg75_mv_device"
+echo "margin_vg75_device: $margin_vg75_device"
 .endc
 .end
