@@ -3,6 +3,7 @@ Bhasel offset bench: output offset in input-short
 * offset.sp : differential output offset in input-short
 * ==============================================================================
 .include bench/rig.spice
+.include bench/controller.spice
 
 .param vstart = {vdd}
 .param tramp  = 1n
@@ -10,15 +11,19 @@ Bhasel offset bench: output offset in input-short
 .csparam tstop  = 2.0u
 
 * ------------------------------------------------------------------------------
-* Inputs at their common mode, input-short asserted
+* Inputs at their common mode
 * ------------------------------------------------------------------------------
 Vsp    sp     0  {vicm}
 Vsn    sn     0  {vicm}
-Vshort shorts 0  {vdd}
-Vhold  holds  0  0
-Ven    ens    0  0
-Vsel0  sel0s  0  0
-Vsel1  sel1s  0  0
+
+* ------------------------------------------------------------------------------
+* Tester
+* ------------------------------------------------------------------------------
+* One tck edge at 60 ns takes the controller to SHORT_RUN_P, where the S/H
+* runs in input-short, and there it stays.
+Vtck   tcks   0  pwl(0 0 60n 0 60.2n {vdd})
+Vtrst  trsts  0  pwl(0 0 20n 0 20.2n {vdd})
+Vmode  modes  0  {vdd}
 
 .save v(adcp) v(adcn) v(xdut.ph2)
 

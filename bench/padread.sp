@@ -1,8 +1,9 @@
 Bhasel padread bench: input-short offset read through the mux and pad
 * ==============================================================================
-* padread.sp : pad reading of outp and outn after equal dwells
+* padread.sp : pad reading of outp and outn under the test controller
 * ==============================================================================
 .include bench/rig.spice
+.include bench/controller.spice
 
 .param vstart = {vdd}
 .param tramp  = 1n
@@ -10,20 +11,21 @@ Bhasel padread bench: input-short offset read through the mux and pad
 .csparam tstop  = 4.6u
 
 * ------------------------------------------------------------------------------
-* Inputs at their common mode and the tester sequence
+* Inputs at their common mode
 * ------------------------------------------------------------------------------
-* The S/H runs in input-short, freezes, and the pad shows outp. It then runs
-* again and freezes for the same dwell before the pad shows outn. Both
-* readings are taken 0.95 us after their hold begins at 1.6 us and 3.6 us.
 Vsp    sp     0  {vicm}
 Vsn    sn     0  {vicm}
-Vshort shorts 0  {vdd}
-Vhold  holds  0  pwl(0 0 1.47u 0 1.4702u {vdd} 2.57u {vdd} 2.5702u 0
-+                    3.47u 0 3.4702u {vdd})
-Ven    ens    0  pwl(0 0 1.65u 0 1.6502u {vdd} 2.56u {vdd} 2.5602u 0
-+                    3.65u 0 3.6502u {vdd})
-Vsel0  sel0s  0  pwl(0 0 3.0u 0 3.0002u {vdd})
-Vsel1  sel1s  0  0
+
+* ------------------------------------------------------------------------------
+* Tester
+* ------------------------------------------------------------------------------
+* tck rises every 1 us from 0.6 us, so the controller runs SHORT_RUN_P,
+* SHORT_P, SHORT_RUN_N and SHORT_N for one period each. The tester strobes
+* the pad 50 ns before the end of SHORT_P and of SHORT_N, after equal dwells
+* in hold.
+Vtck   tcks   0  pulse(0 {vdd} 0.6u 0.2n 0.2n 0.5u 1u)
+Vtrst  trsts  0  pwl(0 0 0.2u 0 0.2002u {vdd})
+Vmode  modes  0  {vdd}
 Vread  read   0  pwl(0 1 2.55u 1 2.5502u 0 2.6u 0 2.6002u 1 4.55u 1 4.5502u 0)
 
 .save v(outp) v(outn) v(pad) v(read)
