@@ -7,7 +7,7 @@ CORE    = signoff/bhasel_core.toml
 CORNER ?= typical
 BENCHES = tone settle noise cm loop offset startup padread
 
-.PHONY: all check test signoff tables layout crossings mismatch $(BENCHES)
+.PHONY: all check test signoff tables layout flow crossings mismatch $(BENCHES)
 
 all: check
 
@@ -31,6 +31,15 @@ layout:
 
 doc/core_layout.png: layout
 	python3 tools/layout_png.py
+
+# ------------------------------------------------------------------------------
+# Test controller through the stock OpenROAD flow, into build/flow
+# ------------------------------------------------------------------------------
+flow:
+	sh flow/run.sh
+
+doc/ctrl_layout.png: flow
+	python3 tools/ctrl_layout_png.py
 
 # ------------------------------------------------------------------------------
 # Runs outside CI, whose results are recorded in the datasheet

@@ -76,16 +76,55 @@ slow_cold and fast_hot).
 
 Rows not met stand in signoff/pending with their best figure and the
 reason, together with every part not built yet: the model, the test
-controller with its bench and flow, and the planted faults that go with
-them.
+controller's bench, and the planted faults that go with them.
+
+## Test controller flow
+
+The test controller (rtl/bhasel_ctrl.sv) is taken to a routed layout by the
+stock OpenROAD flow of the PDK (ihp-sg13g2, sg13g2_stdcell), started by
+`make flow`. Yosys reads the SystemVerilog through its slang frontend, and
+the flow places the cells in a core of 61 um by 61 um inside a 96 um die,
+builds the clock tree, routes, and writes 6_final.odb and 6_final.gds into
+build/flow (into $SIGNOFF_DIR under sign-off). The final design is then timed
+in one OpenROAD session for each corner, slow (1.08 V, 125 C) and fast
+(1.32 V, -40 C), on its extracted parasitics with the constraints of
+flow/constraint.sdc and a 5 % derate, early and late. The script prints the
+routing DRC and antenna violations and the worst setup and hold slack over
+both corners, which the flow bench of signoff/bhasel.toml holds to the rows
+flow_violations, flow_setup and flow_hold.
+
+The tester clock tck has a period of 100 ns, because each state must dwell
+for at least one 100 ns period of the S/H clock before the analog blocks
+respond. Input and output delays are 20 % of the period, counted from the
+mean clock arrival at the registers once the tree is built. The release of
+trst_n is timed for recovery and removal like any other input.
+
+The table below gives the figures of one run of the routed controller
+(`signoff sim signoff/bhasel.toml flow --corner typical`, about one minute
+on two cores). The design holds 8 flip-flops, because synthesis merges the
+hold and enable bits of the decode, which are equal in every state, and its
+cells cover 847 um2, 25 % of the core.
+
+| Figure | Limit | Value |
+|---|---|---|
+| violations (routing DRC and antenna) | at most 0 | 0 |
+| setup_slack_ns, worst of slow and fast | at least 0 | 58.823 |
+| hold_slack_ns, worst of slow and fast | at least 0 | 0.132 |
+
+The setup slack is set by the path from test_mode through the output gating
+to the ports, and the hold slack by a register-to-register path at the fast
+corner. `make doc/ctrl_layout.png` draws the routed layout into
+doc/ctrl_layout.png.
 
 ## Set-up
 
 The project needs the sign-off command `signoff`, ngspice with the IHP
 SG13G2 kit under `$PDK_ROOT`, KLayout's Python module (`$PYTHON_EXE`), GNU
-make, and Python 3.11 with numpy, scipy, gdstk and pytest. The last line of
-a sign-off run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF
-OPEN means that every failure is on the pending list.
+make, and Python 3.11 with numpy, scipy, gdstk and pytest. The controller's
+flow needs OpenROAD-flow-scripts under `$FLOW_HOME`, with openroad, Yosys
+and KLayout on the path. The last line of a sign-off run is its verdict,
+and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure
+is on the pending list.
 
 The main job, the drawn core and the whole sign-off of both
 configurations:
@@ -114,8 +153,10 @@ fast_hot) and `make mismatch` (300 samples of the cm bench at typical and
 | bench/ | one ngspice deck a bench, named as the sign-off rows name them, the shared rig with the ADC sampler, and the DC network of the AC benches |
 | bhasel/ | measurements that the decks cannot make (spectrum, settling, offset, CM) |
 | tests/ | tests of the measurements and of the pad stand-in |
+| rtl/ | the SystemVerilog test controller |
+| flow/ | the controller's OpenROAD flow settings, constraints, run script and final timing |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | layout/ | the layout script of the core and the project's own rule check |
 | crossings/ | the configuration of the crossings outside CI |
-| tools/ | gm/ID table generator, datasheet plots and the layout picture |
+| tools/ | gm/ID table generator, datasheet plots and the layout pictures |
 | doc/ | datasheet, design review table and design failures |
