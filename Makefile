@@ -7,7 +7,7 @@ CORE    = signoff/bhasel_core.toml
 CORNER ?= typical
 BENCHES = tone settle noise cm loop offset startup padread
 
-.PHONY: all check test signoff tables layout crossings mismatch $(BENCHES)
+.PHONY: all check test signoff tables layout rtl flow crossings mismatch $(BENCHES)
 
 all: check
 
@@ -33,13 +33,29 @@ doc/core_layout.png: layout
 	python3 tools/layout_png.py
 
 # ------------------------------------------------------------------------------
+# Test controller compiled for co-simulation in the padread and offset benches
+# ------------------------------------------------------------------------------
+rtl:
+	mkdir -p build/rtl
+	iverilog -g2012 -o build/rtl/ctrl_cosim.vvp -s ctrl_cosim bench/ctrl_cosim.sv rtl/bhasel_ctrl.sv
+
+# ------------------------------------------------------------------------------
+# Test controller through the stock OpenROAD flow, into build/flow
+# ------------------------------------------------------------------------------
+flow:
+	sh flow/run.sh
+
+doc/ctrl_layout.png: flow
+	python3 tools/ctrl_layout_png.py
+
+# ------------------------------------------------------------------------------
 # Runs outside CI, whose results are recorded in the datasheet
 # ------------------------------------------------------------------------------
 # The loop bench takes no part in the fixed-iref case, since its margins do
 # not follow iref.
 CROSSED = loop cm startup settle
 
-crossings: layout
+crossings: layout rtl
 	status=0; \
 	signoff sim crossings/crossings.toml $(CROSSED) -j 4 --out build/crossings/passives || status=1; \
 	signoff sim $(CONFIG) $(CROSSED) --corner fast_hot --at vdd=1.08 --samples 0 -j 4 \
@@ -48,7 +64,7 @@ crossings: layout
 	    --out build/crossings/fixed_iref || status=1; \
 	exit $$status
 
-mismatch: layout
+mismatch: layout rtl
 	status=0; \
 	signoff sim $(CONFIG) cm --corner typical --samples 300 -j 4 --out build/mismatch/typical || status=1; \
 	signoff sim $(CONFIG) cm --corner fast_hot --samples 20 -j 4 --out build/mismatch/fast_hot || status=1; \
@@ -61,7 +77,7 @@ test:
 	python3 -m pytest -q
 
 # Both configurations always run, so one verdict never hides the other
-signoff: layout
+signoff: layout rtl
 	status=0; \
 	signoff run $(CORE) || status=1; \
 	signoff run $(CONFIG) || status=1; \
