@@ -29,6 +29,10 @@ Vmode  modes  0  {vdd}
 
 .control
 set num_threads=1
+* XSPICE lowers trtol from 7 to 1 for the whole circuit once an A device is
+* in it, which cost a third more time steps here. xtrtol keeps the default of
+* the other benches.
+set xtrtol=7
 tran 0.1n $&tstop 0 0.2n
 set wr_singlescale
 set wr_vecnames

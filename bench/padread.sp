@@ -32,6 +32,10 @@ Vread  read   0  pwl(0 1 2.55u 1 2.5502u 0 2.6u 0 2.6002u 1 4.55u 1 4.5502u 0)
 
 .control
 set num_threads=1
+* XSPICE lowers trtol from 7 to 1 for the whole circuit once an A device is
+* in it, which cost a third more time steps here. xtrtol keeps the default of
+* the other benches.
+set xtrtol=7
 tran 0.1n $&tstop 0 0.2n
 set wr_singlescale
 set wr_vecnames
