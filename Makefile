@@ -5,9 +5,9 @@
 CONFIG  = signoff/bhasel.toml
 CORE    = signoff/bhasel_core.toml
 CORNER ?= typical
-BENCHES = tone settle noise cm loop offset startup padread
+BENCHES = tone settle noise cm loop offset startup padread headroom model logic flow
 
-.PHONY: all check test signoff tables layout rtl flow crossings mismatch $(BENCHES)
+.PHONY: all check test signoff tables layout rtl crossings mismatch amplitude $(BENCHES)
 
 all: check
 
@@ -16,6 +16,8 @@ all: check
 # ------------------------------------------------------------------------------
 $(BENCHES):
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+padread offset: rtl
 
 # ------------------------------------------------------------------------------
 # gm/ID tables
@@ -42,10 +44,8 @@ rtl:
 # ------------------------------------------------------------------------------
 # Test controller through the stock OpenROAD flow, into build/flow
 # ------------------------------------------------------------------------------
-flow:
+doc/ctrl_layout.png:
 	sh flow/run.sh
-
-doc/ctrl_layout.png: flow
 	python3 tools/ctrl_layout_png.py
 
 # ------------------------------------------------------------------------------
@@ -64,6 +64,16 @@ crossings: layout rtl
 	    --out build/crossings/fixed_iref || status=1; \
 	exit $$status
 
+# THD of the transistors and of the model against input amplitude, typical
+AMPLITUDES = 0.05,0.1,0.15,0.2,0.25
+
+amplitude: layout
+	status=0; \
+	signoff sim $(CONFIG) tone --corner typical --at ampl=$(AMPLITUDES) --samples 0 -j 5 \
+	    --out build/amplitude/tone || status=1; \
+	signoff sim $(CONFIG) model --corner typical --out build/amplitude/model || status=1; \
+	exit $$status
+
 mismatch: layout rtl
 	status=0; \
 	signoff sim $(CONFIG) cm --corner typical --samples 300 -j 4 --out build/mismatch/typical || status=1; \
@@ -76,11 +86,16 @@ mismatch: layout rtl
 test:
 	python3 -m pytest -q
 
-# Both configurations always run, so one verdict never hides the other
+# Both configurations always run, so one verdict never hides the other. The
+# drawn core's run is mostly single-threaded DRC, LVS and extraction, so it
+# runs beside the main one and its log follows it.
 signoff: layout rtl
+	mkdir -p build
 	status=0; \
-	signoff run $(CORE) || status=1; \
+	signoff run $(CORE) > build/signoff_core.log 2>&1 & core=$$!; \
 	signoff run $(CONFIG) || status=1; \
+	wait $$core || status=1; \
+	cat build/signoff_core.log; \
 	exit $$status
 
 check: test signoff

@@ -93,6 +93,8 @@ Ctest  pad    0  10p
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 
 * hold, operating point
 set level = 0.4
@@ -121,6 +123,7 @@ let pm_hold_deg = 180 + ph_hold - 360*floor((ph0_hold + 180)/360)
 let ugf_hold_mhz = ugf_hold/1e6
 echo "pm_hold_deg = $&pm_hold_deg"
 echo "ugf_hold_mhz = $&ugf_hold_mhz"
+wrdata loop_hold.dat tdb tph
 
 * hold, common mode
 alter vdifp acmag = 0
@@ -138,6 +141,7 @@ let pm_cm_deg = 180 + ph_cm - 360*floor((ph0_cm + 180)/360)
 let ugf_cm_mhz = ugf_cm/1e6
 echo "pm_cm_deg = $&pm_cm_deg"
 echo "ugf_cm_mhz = $&ugf_cm_mhz"
+wrdata loop_hold_cm.dat tdb tph
 
 * reset, operating point
 alterparam clkv = 1
@@ -168,6 +172,7 @@ let pm_reset_deg = 180 + ph_reset - 360*floor((ph0_reset + 180)/360)
 let ugf_reset_mhz = ugf_reset/1e6
 echo "pm_reset_deg = $&pm_reset_deg"
 echo "ugf_reset_mhz = $&ugf_reset_mhz"
+wrdata loop_reset.dat tdb tph
 
 * reset, common mode
 alter vdifp acmag = 0
@@ -185,5 +190,6 @@ let pm_reset_cm_deg = 180 + ph_reset_cm - 360*floor((ph0_reset_cm + 180)/360)
 let ugf_reset_cm_mhz = ugf_reset_cm/1e6
 echo "pm_reset_cm_deg = $&pm_reset_cm_deg"
 echo "ugf_reset_cm_mhz = $&ugf_reset_cm_mhz"
+wrdata loop_reset_cm.dat tdb tph
 .endc
 .end

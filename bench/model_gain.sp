@@ -141,7 +141,7 @@ echo "beta_cm = $&beta_cm"
 * The gate difference is some 100 uV, and its curvature is a few uV, so the
 * sweep runs at tighter tolerances than the operating points above.
 option reltol=1e-5 vntol=1e-10
-dc vdiff -0.5 0.5 0.025
+dc vdiff -0.6 0.6 0.025
 let outd = v(outp) - v(outn)
 let gated = v(gpo) - v(gno)
 let outcm = (v(outp) + v(outn))/2

@@ -36,7 +36,7 @@ RUNS = {
 }
 PARAMETER_FILE = "model_parameters.json"
 
-SETTLE_COLUMNS = (TIME, "v(outp)", "v(outn)", "v(ph2)", "v(clk)")
+SETTLE_COLUMNS = (TIME, "v(outp)", "v(outn)", "v(xdut.ph2)", "v(clk)")
 LONG_HOLD      = 200e-9             # s, a stretched hold is longer than this
 FINAL_AFTER    = 250e-9             # s, its final value
 SLEW_WINDOW    = 30e-9              # s, where the largest slope is found
@@ -56,16 +56,33 @@ class BenchError(Exception):
 def deck_text(source, header, netlist):
     """A bench deck with the corner's header and the cells' netlist.
 
-    Its own includes of circuit/ are dropped, since the netlist holds the
-    cells as signed off, and its includes of bench/ are made absolute.
+    Includes of bench/ are read in place. An include of circuit/ is dropped
+    where the netlist defines its block, since the netlist holds the cells
+    as signed off, and made absolute where it does not (the top level).
     """
+    cells = set(re.findall(r"^\.subckt\s+(\S+)", Path(netlist).read_text(),
+                           re.IGNORECASE | re.MULTILINE))
     lines = (ROOT / source).read_text().splitlines()
-    text = [lines[0], f".include {header}", f".include {netlist}"]
-    for line in lines[1:]:
-        if re.match(r"\s*\.include\s+circuit/", line, re.IGNORECASE):
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}"]
+                     + included(lines[1:], cells)) + "\n"
+
+
+def included(lines, cells):
+    text = []
+    for line in lines:
+        found = re.match(r"\s*\.include\s+(\S+)", line, re.IGNORECASE)
+        if not found:
+            text.append(line)
             continue
-        text.append(re.sub(r"^(\s*\.include\s+)(bench/)", rf"\g<1>{ROOT}/\g<2>", line))
-    return "\n".join(text) + "\n"
+        path = found.group(1).strip("\"'")
+        if path.startswith("bench/"):
+            text += included((ROOT / path).read_text().splitlines(), cells)
+        elif path.startswith("circuit/"):
+            if Path(path).stem.lower() not in cells:
+                text.append(f".include {ROOT / path}")
+        else:
+            text.append(line)
+    return text
 
 
 def simulate(name, folder, header, netlist):
@@ -129,8 +146,8 @@ def step_response(waveform):
     """
     time = waveform.time
     output = waveform["v(outp)"] - waveform["v(outn)"]
-    starts = crossings(time, waveform["v(ph2)"], falling=False)
-    ends = crossings(time, waveform["v(ph2)"], falling=True)
+    starts = crossings(time, waveform["v(xdut.ph2)"], falling=False)
+    ends = crossings(time, waveform["v(xdut.ph2)"], falling=True)
     clock = crossings(time, waveform["v(clk)"], falling=False)
 
     long_holds = [start for start in starts

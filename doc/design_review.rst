@@ -78,21 +78,25 @@ built yet.
      - medium
      - The S/H runs again before each reading, so both outputs are read after
        equal dwells.
-     - Row pad_reading at every corner (padread bench with the pad load).
+     - Row pad_reading at every corner (padread bench with the pad load),
+       with the controller's own sequence co-simulated in Icarus, so each
+       reading follows one tck period of running and one of hold.
    * - R9
      - A controller powered up without reset and test_mode low could hold the
        S/H.
      - medium
      - Every controller output is its decode ANDed with test_mode.
-     - The controller is not built. The rule and its Icarus case stand under
-       controller in signoff/pending.
+     - Row logic_reset (the Icarus reset test, which also checks every output
+       at 0 with no reset and test_mode low), and the planted fault that
+       leaves test_hold ungated.
    * - R10
      - The input range was misstated, and a 5 ohm limit on the change of S1
        resistance could not be met.
      - low
      - Levels corrected, S1 at 180 um for under 20 ohm at 0.35 V at slow.
-     - Row thd at slow_cold. The model's switch term waits for the model
-       (model in signoff/pending).
+     - Row thd at slow_cold, and the project row s1_resistance on the model
+       bench's S1 sweep at every corner (14.9 ohm at slow_cold), whose
+       planted fault draws S1 one finger wide.
 
 2. Cases from the second review
 ===============================

@@ -433,3 +433,34 @@ almost all of it that pedestal. The settle measurement now takes both
 values while the ADC tracks, the second 2 ns ahead of the ph2 falling edge,
 and prints the pedestal of each polarity apart. Every other figure uses the
 held value, 1 ns after the ph2 falling edge.
+
+2.7 Two controller steps on one tck edge
+----------------------------------------
+
+With the controller co-simulated in Icarus, the first padread run read
+outn in the state that should show outp (0.45 mV reading error at
+typical). The input bridge had the usual band between in_low (0.3 vdd) and
+in_high (0.7 vdd), and a tck edge crossing that band passed 0, x and 1 to
+Icarus, which counts 0 to x and x to 1 as two rising edges, so the
+controller stepped twice. The bridge now switches at vdd/2 alone, and the
+reading error is 47 nV at typical.
+
+2.8 XSPICE time-step tolerance
+------------------------------
+
+With an XSPICE device in the deck, ngspice lowers trtol from 7 to 1 for the
+whole circuit. The offset bench under the controller took 17414 time points
+against 12973 without it, a third more run time on each of its 20 mismatch
+samples. The co-simulated decks set xtrtol to 7, which keeps the default of
+the other benches (12724 points).
+
+2.9 Model settling run at slow_cold
+-----------------------------------
+
+The first settling deck of the model bench instanced the blocks itself, in
+another order than the shared rig, and found no operating point at
+slow_cold even through the transient fallback. It now includes the rig as
+the settle bench does, and the bench reads its bench/ includes in place.
+The first fit of the time constant also took in the clock feedthrough that
+the stretched hold sees every 50 ns (160 ns instead of 4.0 ns at
+typical). The fit now ends where the error first falls below 1 mV.

@@ -194,7 +194,7 @@ def write_settle(path, rate, tau, final):
         inside = (after >= 0) & (after < 340e-9)
         output[inside] = sign * part[inside]
     rows = np.column_stack([time, 0.4 + output / 2, 0.4 - output / 2, ph2, clk])
-    header = "time v(outp) v(outn) v(ph2) v(clk)"
+    header = "time v(outp) v(outn) v(xdut.ph2) v(clk)"
     np.savetxt(path, rows, header=header, comments="")
 
 
@@ -231,10 +231,15 @@ def test_garbled_table_fails(tmp_path):
         read_table(path, 2)
 
 
-def test_deck_takes_the_signed_off_cells():
-    text = deck_text("bench/noise.sp", "/run/header.spice", "/run/cells.spice")
+def test_deck_takes_the_signed_off_cells(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt core vdd vss\n.ends core\n.subckt switches a b\n.ends switches\n")
+    text = deck_text("bench/model_settle.sp", "/run/header.spice", netlist)
     lines = text.splitlines()
-    assert lines[1:3] == [".include /run/header.spice", ".include /run/cells.spice"]
-    assert not any("circuit/" in line for line in lines if line.startswith(".include"))
-    assert any(line.endswith("/bench/dcnet.spice") and line.startswith(".include /")
-               for line in lines)
+    assert lines[1:3] == [".include /run/header.spice", f".include {netlist}"]
+    includes = [line for line in lines if line.startswith(".include")]
+    assert not any(line.endswith("circuit/core.spice") for line in includes)
+    assert any(line.endswith("/circuit/bhasel.spice") and line.startswith(".include /")
+               for line in includes)
+    assert ".subckt adcsampler out adc track" in lines
+    assert not any("bench/" in line for line in includes)
