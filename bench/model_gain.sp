@@ -5,7 +5,8 @@ Bhasel model block run: opamp transfer over the hold swing, feedback factors and
 .include bench/padstandin.spice
 .include bench/adc.spice
 
-* The circuit is held in one phase as in the loop bench. In hold, the
+* The circuit is held in one phase as in the loop bench, and the output
+* level is stepped four times to its 0.40 V design level. In hold, the
 * output is moved across the swing by the DC network's level sources, and
 * the opamp's own gate difference that holds each output is read at DC. The
 * feedback factors are the capacitive divider from the outputs to the
@@ -95,7 +96,7 @@ set num_threads=1
 
 * reset, virtual-ground CM and V2
 set level = 0.4
-repeat 8
+repeat 4
   op
   let level = $level + 0.4 - (v(outp) + v(outn))/2
   set level = $&level
@@ -111,7 +112,7 @@ echo "v2_v = $&v2_v"
 alterparam clkv = 0
 reset
 set level = 0.4
-repeat 8
+repeat 4
   op
   let level = $level + 0.4 - (v(outp) + v(outn))/2
   set level = $&level

@@ -342,6 +342,20 @@ third of the error. The startup bench then gives 10, 9 and 9 cycles at
 typical, slow_cold and fast_hot on the extracted core (signoff sim), within
 the limit of 10.
 
+1.25 Second harmonic from the input-short switch
+-----------------------------------------------
+
+At typical the transistor THD was -81.0 dBc, about 10 dB above the error
+model, and almost all of it was the second harmonic (bin 2 of the record,
+-81 dBc). It stayed within 1 dB at reltol 2e-4, and the schematic core gave
+the same, so it came from the circuit. The cause was S1s, the 180 um
+input-short switch from inp to an, which sits on the n half alone. Off, it
+still hangs its junction and overlap capacitance on inp and on an, so the
+two halves saw unequal nonlinear loads. An off dummy of the same size from
+ap to inn makes both halves equal. A hand run of the tone bench at typical
+with the dummy gave -93.4 dBc of second harmonic and -87.1 dBc of THD (0.8
+Vpp, 31/64 fs, extracted core).
+
 2. Benches and tools
 ====================
 
