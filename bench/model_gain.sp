@@ -1,4 +1,4 @@
-Bhasel model block run: opamp transfer over the hold swing, feedback factors and CM levels
+Bhasel model block run: opamp transfer, hold step response, feedback factors and CM levels
 * ==============================================================================
 * model_gain.sp : opamp static transfer and feedback factors in hold
 * ==============================================================================
@@ -10,10 +10,13 @@ Bhasel model block run: opamp transfer over the hold swing, feedback factors and
 * output is moved across the swing by the DC network's level sources, and
 * the opamp's own gate difference that holds each output is read at DC. The
 * feedback factors are the capacitive divider from the outputs to the
-* gates at 1 MHz, differential and common mode.
+* gates at 1 MHz, differential and common mode. A step at the gates inside
+* the hold loop moves the output by about 0.4 V of either sign, with the
+* loop, the capacitors and the ADC load of the hold phase.
 
 .param vicm = 0.15
 .param clkv = 1
+.param step = {0.4*0.496/2}
 
 * ------------------------------------------------------------------------------
 * Supplies and reference
@@ -54,9 +57,11 @@ Xmux   vdd 0 outp outn tail tail_ref en sel0 sel1 padcore               testmux
 * Gate probes
 * ------------------------------------------------------------------------------
 Vdifp  gpo    brp  dc 0 ac 0
-Vcomp  brp    gpn  dc 0 ac 0
+Vstpp  brp    stp  pwl(0 0 10n 0 10.1n {step} 110n {step} 110.1n 0 210n 0 210.1n {-step})
+Vcomp  stp    gpn  dc 0 ac 0
 Vdifn  gno    brn  dc 0 ac 0
-Vcomn  brn    gnn  dc 0 ac 0
+Vstpn  brn    stn  pwl(0 0 10n 0 10.1n {-step} 110n {-step} 110.1n 0 210n 0 210.1n {step})
+Vcomn  stn    gnn  dc 0 ac 0
 
 * ------------------------------------------------------------------------------
 * DC network
@@ -138,6 +143,15 @@ ac lin 1 1e6 1e6
 let beta_cm = mag((v(gpn) + v(gnn)) / (v(outp) + v(outn)))
 echo "beta_cm = $&beta_cm"
 
+* hold, step response
+* The gate step of 0.2 V differential is the output step times beta. The
+* rising output step starts at 10 ns and the falling one at 210 ns.
+set wr_singlescale
+set wr_vecnames
+tran 0.05n 320n 0 0.1n
+let outd = v(outp) - v(outn)
+wrdata model_step.dat outd
+
 * hold, transfer across the swing
 * The gate difference is some 100 uV, and its curvature is a few uV, so the
 * sweep runs at tighter tolerances than the operating points above.
@@ -146,8 +160,6 @@ dc vdiff -0.6 0.6 0.025
 let outd = v(outp) - v(outn)
 let gated = v(gpo) - v(gno)
 let outcm = (v(outp) + v(outn))/2
-set wr_singlescale
-set wr_vecnames
 wrdata model_gain.dat outd gated outcm
 .endc
 .end

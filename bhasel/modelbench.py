@@ -7,9 +7,10 @@ Run by the sign-off tool as a command bench. Each block run is a deck of
 bench/ with the corner's header and the cells' netlist included in place of
 its own cells, run by ngspice in a folder of its own under $SIGNOFF_DIR.
 
-    gain     opamp transfer across the hold swing, feedback factors, CM levels
+    gain     opamp transfer across the hold swing, hold step response of
+             either sign, feedback factors, CM levels
     switch   S1 resistance over the input range, C1 and Cf
-    settle   hold steps of either sign, slew rate and time constant
+    clock    time from the start of hold to the ADC's sampling edge
     noise    the noise bench's estimate, whose total is one held sample's sigma
 """
 
@@ -24,25 +25,27 @@ import numpy as np
 
 from bhasel.model import Model, ModelError, check_parameters
 from bhasel.noise import NoiseError, noise
-from bhasel.waveform import TIME, WaveformError, crossings, read_waveform
+from bhasel.waveform import TIME, WaveformError, read_waveform
 
 ROOT = Path(__file__).resolve().parents[1]
 
 RUNS = {
     "gain":   "bench/model_gain.sp",
     "switch": "bench/model_switch.sp",
-    "settle": "bench/model_settle.sp",
+    "clock":  "bench/model_clock.sp",
     "noise":  "bench/noise.sp",
 }
 PARAMETER_FILE = "model_parameters.json"
 
-SETTLE_COLUMNS = (TIME, "v(outp)", "v(outn)", "v(xdut.ph2)", "v(clk)")
-LONG_HOLD      = 200e-9             # s, a stretched hold is longer than this
-FINAL_AFTER    = 250e-9             # s, its final value
+STEP_COLUMNS   = (TIME, "outd")
+STEP_STARTS    = (10e-9, 210e-9)    # s, rising and falling output steps
+FINAL_AFTER    = 45e-9              # s, the settled value of each, near the end of hold
+SETTLED_FOR    = 10e-9              # s, within 1 mV of it for this long
+SETTLED_ERROR  = 1e-3               # V
 SLEW_WINDOW    = 30e-9              # s, where the largest slope is found
 SLEW_BAND      = (0.2, 0.8)         # of the final value, clear of the switching kick
 SLEW_GRID      = 0.1e-9             # s
-TAU_ERRORS     = (10e-3, 1e-3)      # V, error band of the exponential fit
+TAU_ERRORS     = (20e-3, 2e-3)      # V, error band of the exponential fit
 
 
 class BenchError(Exception):
@@ -136,47 +139,36 @@ def read_table(path, columns):
 # ------------------------------------------------------------------------------
 
 def step_response(waveform):
-    """Slew rate, time constant and hold time of the stretched holds.
+    """Slew rate and time constant of the hold steps of either sign.
 
     The largest slope of the output difference between 20 % and 80 % of its
-    final value gives the slew rate, which leaves out the kick of the hold
-    switches closing. The time constant is fitted to the log of the error as
-    it falls from 10 mV to 1 mV. The hold time runs from a ph2 rising edge to the next clk
-    rising edge, where the ADC's sampler opens.
+    final value gives the slew rate. The time constant is fitted to the log
+    of the error as it falls from 20 mV to 2 mV, against the value 45 ns
+    after the step, because the static hold loop creeps by about 2 mV over
+    the next 50 ns at fast_hot, which the 48 ns hold never sees.
     """
     time = waveform.time
-    output = waveform["v(outp)"] - waveform["v(outn)"]
-    starts = crossings(time, waveform["v(xdut.ph2)"], falling=False)
-    ends = crossings(time, waveform["v(xdut.ph2)"], falling=True)
-    clock = crossings(time, waveform["v(clk)"], falling=False)
-
-    long_holds = [start for start in starts
-                  if ends[ends > start].size and ends[ends > start][0] - start > LONG_HOLD]
-    if len(long_holds) != 2:
-        raise waveform.error(f"{len(long_holds)} stretched holds, 2 are needed")
-
-    regular = [start for start in starts if start not in long_holds and start > time[0] + 200e-9]
-    if not regular or not clock[clock > regular[-1]].size:
-        raise waveform.error("no regular hold with a clock edge after it")
-    hold_time = clock[clock > regular[-1]][0] - regular[-1]
+    output = waveform["outd"]
 
     rates, constants = [], []
-    for start in long_holds:
-        after = time >= start
+    for start in STEP_STARTS:
+        before = waveform.sample(output, start)
         final = waveform.sample(output, start + FINAL_AFTER)
+        if abs(final - waveform.sample(output, start + FINAL_AFTER - SETTLED_FOR)) > SETTLED_ERROR:
+            raise waveform.error(f"the step at {start:.4g} s has not settled "
+                                 f"{FINAL_AFTER * 1e9:.0f} ns later")
 
         # slope on an even grid, since the simulator repeats time points
         grid = np.arange(start, start + SLEW_WINDOW, SLEW_GRID)
         stepped = waveform.sample(output, grid)
-        covered = stepped / final
+        covered = (stepped - before) / (final - before)
         inside = (covered >= SLEW_BAND[0]) & (covered <= SLEW_BAND[1])
         if inside.sum() < 3:
-            raise waveform.error(f"the step after {start:.4g} s does not pass "
+            raise waveform.error(f"the step at {start:.4g} s does not pass "
                                  f"{SLEW_BAND[0]:.0%} to {SLEW_BAND[1]:.0%} of its final value")
         rates.append(np.max(np.abs(np.gradient(stepped, grid)[inside])))
 
-        # the fit stops where the error first falls below the band, ahead of
-        # the clock feedthrough that the stretched hold sees every 50 ns
+        after = time >= start
         error = np.abs(final - output)
         entry = np.flatnonzero(after & (error <= TAU_ERRORS[0]))
         leave = np.flatnonzero(after & (error <= TAU_ERRORS[1]))
@@ -189,8 +181,7 @@ def step_response(waveform):
             raise waveform.error(f"the error after {start:.4g} s does not decay")
         constants.append(-1 / fit[0])
 
-    # positive full scale comes first
-    return {"slew_rate_v_per_s": rates, "tau_s": constants, "hold_time_s": hold_time}
+    return {"slew_rate_v_per_s": rates, "tau_s": constants}
 
 
 # ------------------------------------------------------------------------------
@@ -201,13 +192,14 @@ def parameters(folder, header, netlist):
     run, output = simulate("gain", folder, header, netlist)
     gain = echoed(output, ("vgcm_reset_mv", "vgcm_hold_mv", "v2_v", "beta", "beta_cm"), run)
     _, output_v, gate_v, _ = read_table(run / "model_gain.dat", 4)
+    step = step_response(read_waveform(run / "model_step.dat", STEP_COLUMNS))
 
     run, output = simulate("switch", folder, header, netlist)
     switch = echoed(output, ("c1_pf", "cf_pf"), run)
     switch_input_v, switch_ohm = read_table(run / "model_switch.txt", 2)
 
-    run, _ = simulate("settle", folder, header, netlist)
-    settle = step_response(read_waveform(run / "model_settle.dat", SETTLE_COLUMNS))
+    run, output = simulate("clock", folder, header, netlist)
+    clock = echoed(output, ("hold_time_s",), run)
 
     run, _ = simulate("noise", folder, header, netlist)
     noise_figures, _ = noise(run)
@@ -220,7 +212,8 @@ def parameters(folder, header, netlist):
         "gate_v":            gate_v.tolist(),
         "switch_input_v":    switch_input_v.tolist(),
         "switch_ohm":        switch_ohm.tolist(),
-        **settle,
+        **step,
+        **clock,
         "noise_v":           1e-6 * noise_figures["noise_uv"],
     }
 

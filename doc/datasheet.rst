@@ -77,23 +77,110 @@ Because iref is the bandgap voltage over an rppd resistor, it scales as
 CM by the rppd spread over three, which the fixed-iref crossing of the
 characteristics records.
 
-4. Test access
-==============
+4. Test controller
+==================
 
-The test inputs are driven by the SystemVerilog controller, which is not
-built yet. In input-short both C1 input plates take inp, so the held
-differential output is the offset. test_hold freezes the part in hold on a
-falling clk edge, and the mux then puts the selected node on the pad through
-a transmission gate of about 600 ohm at the slow corner. Both outputs are
-read after equal dwells in hold, so hold droop cancels from their
-difference.
+The test inputs of the S/H are driven by bhasel_ctrl (rtl/bhasel_ctrl.sv),
+a SystemVerilog state machine clocked by the tester clock tck. Its ports are
+given in the table below.
+
+============  =========  ==================================================
+Port          Direction  Function
+============  =========  ==================================================
+tck           input      tester clock, one state a rising edge
+trst_n        input      asynchronous reset to IDLE, active low
+test_mode     input      enables stepping and every output
+test_short    output     to the S/H test_short pin
+test_hold     output     to the S/H test_hold pin
+test_en       output     to the S/H test_en pin
+test_sel[1:0] output     to the S/H test_sel1 and test_sel0 pins
+============  =========  ==================================================
+
+The controller steps on each rising tck while test_mode is high, in the
+order of the table below, and returns to IDLE after OUT_N. The decode of
+each state is registered with the state, so each output changes once a
+step, and every output is that decode ANDed with test_mode. With test_mode
+low every output is 0 whatever the registers hold, so normal operation
+never depends on trst_n.
+
+=============  =====  ====  ==  ===  ==========================================
+State          short  hold  en  sel  Pad shows
+=============  =====  ====  ==  ===  ==========================================
+IDLE           0      0     0   0    nothing
+SHORT_RUN_P    1      0     0   0    nothing, the S/H samples zero
+SHORT_P        1      1     1   0    outp in input-short (offset)
+SHORT_RUN_N    1      0     0   0    nothing, the S/H samples zero
+SHORT_N        1      1     1   1    outn in input-short (offset)
+TAIL           1      1     1   2    tail
+TAIL_REF       1      1     1   3    tail_ref
+OUT_RUN_P      0      0     0   0    nothing, the S/H samples the input
+OUT_P          0      1     1   0    outp, held sample
+OUT_RUN_N      0      0     0   0    nothing, the S/H samples the input
+OUT_N          0      1     1   1    outn, held sample
+=============  =====  ====  ==  ===  ==========================================
+
+In input-short both C1 input plates take inp, so the held differential
+output is the offset. test_hold freezes the S/H in hold on a falling clk
+edge, and the mux then puts the selected node on the pad through a
+transmission gate of about 600 ohm at the slow corner. Because the S/H runs
+for one tck period before each reading, outp and outn are read after equal
+dwells in hold, and hold droop cancels from their difference.
+
+The timing of the controller is given in the table below. The tester reads
+the pad late in each state, and the padread bench reads it 50 ns before the
+next tck edge with a tck period of 1 us.
+
+==========================  ============  =====================================
+Item                        Value         Note
+==========================  ============  =====================================
+tck period                  100 ns least  each state must span at least one
+                                          S/H clock period of 100 ns
+Input and output budgets    20 ns         of the period, outside the block
+Derate                      5 %           early and late, slow and fast corners
+Flip-flops                  8             hold and en share one register
+==========================  ============  =====================================
+
+The controller goes through the stock OpenROAD flow of the PDK with
+sg13g2_stdcell (flow/, `make flow`), and its routed figures are the rows
+flow_violations, flow_setup and flow_hold of the characteristics. The
+self-checking Icarus testbench (bench/ctrl_tb.sv) walks every state and
+transition against its own table of the sequence, and the reset test
+(bench/ctrl_reset_tb.sv) fails on any unknown output. In the padread and
+offset benches the RTL itself runs in ngspice through d_cosim with Icarus,
+with kit-cell delays on its bridges, so the pad reading comes from the
+controller's own sequence.
+
+.. figure:: ctrl_layout.png
+
+   The routed controller, 96 um by 96 um, from the flow's 6_final.gds.
 
 5. Characteristics
 ==================
 
-The table of results in the README is the datasheet's table of
-characteristics, from the last whole sign-off run. The curves below come
-from the same run folders and were drawn by tools/plots.py.
+The table below gives every row of the specification and the project's own
+rows, as the last whole sign-off run on the circuit of this revision
+measured them (`signoff run signoff/bhasel.toml` and `signoff run
+signoff/bhasel_core.toml`). The source column says where each figure comes
+from. Extracted core means the whole circuit with the core extracted from
+its layout (capacitance only) and the other blocks as schematics with
+estimated wire loads, and schematic means every block as a schematic. The
+noise figure is an estimate from .noise plus sampled kT/C, read on the ADC
+capacitor, with the ADC sampler's own noise left out. The model rows come
+from the Python model fed by the model bench's block runs at each corner,
+which simulate the extracted core. Mismatch figures are at typical. The
+README's table of results is the same table.
+
+.. results table, generated by tools/results_table.py
+
+.. end of results table
+
+6. Curves
+=========
+
+The curves below were drawn by tools/plots.py from the run folders of the
+sign-off run of section 5, except the noise contributors, which come from a
+schematic run of the noise bench so that the devices keep their names, and
+the amplitude sweep, which comes from `make amplitude`.
 
 .. figure:: tone_spectrum.png
 
@@ -108,15 +195,71 @@ from the same run folders and were drawn by tools/plots.py.
 .. figure:: startup.png
 
    Output common mode after power-up with the outputs released from vdd and
-   from vss, startup bench, typical corner, extracted core.
+   from vss, startup bench, at typical, slow_cold and fast_hot, extracted
+   core.
+
+.. figure:: loop.png
+
+   Loop gain and phase of the differential and CM loops in hold and in
+   reset, loop bench, typical corner, extracted core.
+
+.. figure:: noise.png
+
+   The ten largest noise contributors in hold and in reset, noise bench,
+   slow_cold at 85 C, schematic.
+
+.. figure:: model_thd.png
+
+   THD against input amplitude at typical, tone bench (extracted core) and
+   model, with the model's three distortion terms apart.
 
 .. figure:: core_layout.png
 
-   The drawn core, 295 um by 89 um, from layout/core.py. The input pair is
+   The drawn core, 338 um by 91 um, from layout/core.py. The input pair is
    a common-centroid ABBA array with dummies, with the replica pair beside
    it in the same rows and orientation.
 
-6. Crossings and mismatch outside CI
+7. Error model
+==============
+
+The Python model (bhasel/model.py) gives each held sample as the sum of
+its error terms. Each side samples its input through S1 onto C1 with the
+tracking error -(Rs + R_S1(v)) C1 dv/dt. The opamp then holds the output
+v_o that solves v_o = (C1/Cf) v_s + g(v_o)/beta, where g is the opamp's own
+gate difference at that output. The hold leaves the settling error of a
+slew at SR followed by a time constant tau, the noise adds a Gaussian
+sample of the noise estimate's sigma from a fixed seed, and each output
+sits at 0.40 V plus the CM error (V2 - 0.40 V) + V_G,reset + V_G,hold /
+beta_cm.
+
+The model bench (`python3 -m bhasel.modelbench`, bench model) takes every
+parameter from block runs at the corner, on the cells that sign-off
+simulates, with the core extracted. The opamp's transfer is a DC sweep of
+its outputs across +/-0.6 V in hold, through the DC network of the loop
+bench. S1 is swept from -0.1 V to 0.45 V with a forced current. The
+settling comes from steps of either sign at the gates inside the same
+static hold loop, the hold time from a run of the phase generator, and the
+noise from the noise bench's own estimate. THD is taken on the 64-sample
+record of the tone bench without noise, since the transistor transient it is
+compared with has silent devices, and SNDR on 4096 samples with every term.
+The parameters and figures of the last sign-off run are given in the table
+below.
+
+.. model table, generated by tools/results_table.py
+
+.. end of model table
+
+At slow_cold the switch term sets the model's THD, and it lies within
+1 dB of the transistor THD. At typical the transistor THD was first set by a
+second harmonic that no model term holds, and that harmonic led to a
+circuit fix (Bhasel design failures, section 1.25). With it fixed, the
+transistor third harmonic agrees with the model's switch term within 1 dB,
+and the rest of the transistor THD is the simulator's floor at reltol 1e-3,
+some -100 dBc in each of the eight harmonic bins. The goal of 3 dB between
+the model and the transistor THD at typical therefore stays open, and the
+three attempts are recorded in the failures list (section 1.26).
+
+8. Crossings and mismatch outside CI
 ====================================
 
 The crossings below were run once by `make crossings` on the circuit of

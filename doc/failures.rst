@@ -468,13 +468,18 @@ against 12973 without it, a third more run time on each of its 20 mismatch
 samples. The co-simulated decks set xtrtol to 7, which keeps the default of
 the other benches (12724 points).
 
-2.9 Model settling run at slow_cold
------------------------------------
+2.9 Model settling run
+----------------------
 
-The first settling deck of the model bench instanced the blocks itself, in
-another order than the shared rig, and found no operating point at
-slow_cold even through the transient fallback. It now includes the rig as
-the settle bench does, and the bench reads its bench/ includes in place.
-The first fit of the time constant also took in the clock feedthrough that
-the stretched hold sees every 50 ns (160 ns instead of 4.0 ns at
-typical). The fit now ends where the error first falls below 1 mV.
+The first settling run of the model bench clocked the blocks through
+stretched holds. Instanced in another order than the shared rig, it found
+no operating point at slow_cold even through the transient fallback, and
+on the rig it took 2.5 minutes a corner, which the planted S1 fault repeats
+at the end of CI. Its first fit of the time constant also took in the clock
+feedthrough that a stretched hold sees every 50 ns (160 ns instead of
+4.0 ns at typical). The step now comes from a source at the gates inside
+the static hold loop of the gain run, with the hold capacitors and the ADC
+load, so it needs no clock and no new operating point, and the fit ends
+where the error first falls below 2 mV, against the value 45 ns after the
+step. The hold time comes from a run of the phase generator with the switch
+network as its load.

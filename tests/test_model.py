@@ -8,7 +8,7 @@ import pytest
 
 from bhasel import model
 from bhasel.model import Model, ModelError, load_parameters
-from bhasel.modelbench import (SETTLE_COLUMNS, BenchError, deck_text, echoed, read_table,
+from bhasel.modelbench import (STEP_COLUMNS, BenchError, deck_text, echoed, read_table,
                                step_response)
 from bhasel.spectrum import bin_powers
 from bhasel.waveform import WaveformError, read_waveform
@@ -177,43 +177,33 @@ def test_parameter_file_round_trip(tmp_path):
 # Block-run readers
 # ------------------------------------------------------------------------------
 
-def write_settle(path, rate, tau, final):
-    """Two stretched holds of either sign and regular holds before them."""
-    time = np.arange(0, 2.4e-6, 0.1e-9)
-    phase = np.mod(time, 100e-9)
-    ph2 = np.where((phase > 2e-9) & (phase < 48e-9), 1.2, 0.0)
-    for start in (0.902e-6, 1.902e-6):
-        ph2[(time >= start) & (time < start + 350e-9)] = 1.2
-    clk = np.where(phase >= 50e-9, 1.2, 0.0)
+def write_steps(path, rate, tau, final):
+    """A rising step at 10 ns and a falling one at 210 ns, slewing then settling."""
+    time = np.arange(0, 320e-9, 0.05e-9)
     output = np.zeros_like(time)
-    for start, sign in ((0.902e-6, 1), (1.902e-6, -1)):
+    for start, sign in ((10e-9, 1), (210e-9, -1)):
         after = time - start
         slew_end = final / rate - tau
         part = np.where(after < slew_end, rate * after,
                         final - rate * tau * np.exp(-(after - slew_end) / tau))
-        inside = (after >= 0) & (after < 340e-9)
+        inside = (after >= 0) & (after < 100e-9)
         output[inside] = sign * part[inside]
-    rows = np.column_stack([time, 0.4 + output / 2, 0.4 - output / 2, ph2, clk])
-    header = "time v(outp) v(outn) v(xdut.ph2) v(clk)"
-    np.savetxt(path, rows, header=header, comments="")
+    np.savetxt(path, np.column_stack([time, output]), header="time outd", comments="")
 
 
 def test_step_response_of_known_slew_and_time_constant(tmp_path):
-    path = tmp_path / "model_settle.dat"
-    write_settle(path, 2e7, 4e-9, 0.4)
-    figures = step_response(read_waveform(path, SETTLE_COLUMNS))
+    path = tmp_path / "model_step.dat"
+    write_steps(path, 2e7, 4e-9, 0.4)
+    figures = step_response(read_waveform(path, STEP_COLUMNS))
     assert figures["slew_rate_v_per_s"] == pytest.approx([2e7, 2e7], rel=0.02)
     assert figures["tau_s"] == pytest.approx([4e-9, 4e-9], rel=0.02)
-    assert figures["hold_time_s"] == pytest.approx(48e-9, abs=0.5e-9)
 
 
-def test_step_response_needs_two_stretched_holds(tmp_path):
-    path = tmp_path / "model_settle.dat"
-    write_settle(path, 2e7, 4e-9, 0.4)
-    text = path.read_text().splitlines()
-    path.write_text("\n".join(text[:15000]) + "\n")
-    with pytest.raises(WaveformError, match="stretched holds"):
-        step_response(read_waveform(path, SETTLE_COLUMNS))
+def test_step_response_that_never_settles_fails(tmp_path):
+    path = tmp_path / "model_step.dat"
+    write_steps(path, 2e6, 4e-9, 0.4)
+    with pytest.raises(WaveformError, match="has not settled"):
+        step_response(read_waveform(path, STEP_COLUMNS))
 
 
 def test_echoed_value_printed_twice_fails():
@@ -234,7 +224,7 @@ def test_garbled_table_fails(tmp_path):
 def test_deck_takes_the_signed_off_cells(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt core vdd vss\n.ends core\n.subckt switches a b\n.ends switches\n")
-    text = deck_text("bench/model_settle.sp", "/run/header.spice", netlist)
+    text = deck_text("bench/tone.sp", "/run/header.spice", netlist)
     lines = text.splitlines()
     assert lines[1:3] == [".include /run/header.spice", f".include {netlist}"]
     includes = [line for line in lines if line.startswith(".include")]
