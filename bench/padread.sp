@@ -8,7 +8,7 @@ Bhasel padread bench: input-short offset read through the mux and pad
 .param vstart = {vdd}
 .param tramp  = 1n
 .param vicm   = 0.15
-.csparam tstop  = 4.6u
+.csparam tstop  = 2.6u
 
 * ------------------------------------------------------------------------------
 * Inputs at their common mode
@@ -19,14 +19,14 @@ Vsn    sn     0  {vicm}
 * ------------------------------------------------------------------------------
 * Tester
 * ------------------------------------------------------------------------------
-* tck rises every 1 us from 0.6 us, so the controller runs SHORT_RUN_P,
+* tck rises every 500 ns from 0.6 us, so the controller runs SHORT_RUN_P,
 * SHORT_P, SHORT_RUN_N and SHORT_N for one period each. The tester strobes
 * the pad 50 ns before the end of SHORT_P and of SHORT_N, after equal dwells
 * in hold.
-Vtck   tcks   0  pulse(0 {vdd} 0.6u 0.2n 0.2n 0.5u 1u)
+Vtck   tcks   0  pulse(0 {vdd} 0.6u 0.2n 0.2n 250n 500n)
 Vtrst  trsts  0  pwl(0 0 0.2u 0 0.2002u {vdd})
 Vmode  modes  0  {vdd}
-Vread  read   0  pwl(0 1 2.55u 1 2.5502u 0 2.6u 0 2.6002u 1 4.55u 1 4.5502u 0)
+Vread  read   0  pwl(0 1 1.55u 1 1.5502u 0 1.6u 0 1.6002u 1 2.55u 1 2.5502u 0)
 
 .save v(outp) v(outn) v(pad) v(read)
 

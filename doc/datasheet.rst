@@ -128,7 +128,7 @@ dwells in hold, and hold droop cancels from their difference.
 
 The timing of the controller is given in the table below. The tester reads
 the pad late in each state, and the padread bench reads it 50 ns before the
-next tck edge with a tck period of 1 us.
+next tck edge with a tck period of 500 ns.
 
 ==========================  ============  =====================================
 Item                        Value         Note

@@ -356,6 +356,34 @@ ap to inn makes both halves equal. A hand run of the tone bench at typical
 with the dummy gave -93.4 dBc of second harmonic and -87.1 dBc of THD (0.8
 Vpp, 31/64 fs, extracted core).
 
+1.26 Model THD against the transistors at typical
+-------------------------------------------------
+
+The goal holds the model's THD within 3 dB of the transistor THD at
+typical. Before any term was fitted, the transistor THD was taken apart
+bin by bin. Three attempts are recorded.
+
+1. The model as first built gave -91.5 dBc against -81.0 dBc from the
+   last sign-off run of the earlier circuit, 10.5 dB apart. The
+   transistor THD was the second harmonic of the short switch's
+   asymmetry, which no model term holds, and was fixed in the circuit
+   (section 1.25).
+2. With the dummy in place, the sign-off run gave AGREEMENT_TWO. In a hand
+   run of the tone bench the third harmonic was -90.8 dBc against the
+   model's -91.6 dBc from the switch term, and the other harmonic bins held
+   -93 to -100 dBc, the floor of the simulator at reltol 1e-3 (the bins
+   between the harmonics lie at -97 to -104 dBc).
+3. A hand run of the same tone bench at reltol 2e-4 brought the floor down
+   to about -110 dBc and gave -98.9 dBc of THD, with -105.3 dBc of third
+   harmonic. The model is then 7.4 dB above the transistors. At slow_cold,
+   where S1 reaches 37 ohm at 0.45 V, the switch term gives -79.4 dBc
+   against -80.2 dBc from the transistors, but at typical the first-order
+   tracking term overstates the third harmonic of S1 by about 13 dB. Its
+   cause was not found. The sign-off tone bench stays at reltol 1e-3,
+   because at 2e-4 a tone run took between two and three times as long.
+
+The goal stays open in signoff/pending with the figure of the sign-off run.
+
 2. Benches and tools
 ====================
 
