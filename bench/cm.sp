@@ -4,8 +4,13 @@ Bhasel cm bench: hold output common mode with a full-scale tone
 * ==============================================================================
 .include bench/rig.spice
 
-.param vstart = {vdd}
-.param tramp  = 1n
+* Every node starts at zero and the supplies ramp within the first hold, as
+* in the startup bench, which the ten skipped holds allow for. Started from
+* the operating point instead, the whole circuit sits latched with both
+* outputs near vdd and at slow_cold was still 30 mV above its later level
+* at the eleventh hold (Bhasel design failures, section 2.10).
+.param vstart = 0
+.param tramp  = 50n
 .param fin    = {31/64*fs}
 .param ampl   = 0.2
 .param vicm   = 0.15
@@ -26,7 +31,9 @@ Vsel1  sel1s  0  0
 
 .control
 set num_threads=1
-tran 0.1n $&tstop 0 0.2n
+* A 0.5 ns step limit gave the same hold CM as 0.2 ns within 0.2 mV at
+* typical (hand runs of this deck) in three quarters of the time.
+tran 0.5n $&tstop 0 0.5n uic
 set wr_singlescale
 set wr_vecnames
 wrdata cm.dat v(adcp) v(adcn) v(xdut.ph2)

@@ -33,7 +33,9 @@ set num_threads=1
 * in it, which cost a third more time steps here. xtrtol keeps the default of
 * the other benches.
 set xtrtol=7
-tran 0.1n $&tstop 0 0.2n
+* A 0.5 ns step limit gave the same offset as 0.2 ns within 0.01 uV at
+* typical (hand runs of this deck) in three quarters of the time.
+tran 0.5n $&tstop 0 0.5n
 set wr_singlescale
 set wr_vecnames
 wrdata offset.dat v(adcp) v(adcn) v(xdut.ph2)

@@ -11,6 +11,12 @@
 
 .param fs = 10e6
 
+* A 1 Tohm shunt from every node to ground lets source stepping find the
+* operating point at slow_cold, where it failed with the input-short
+* switch's off dummy in place (Bhasel design failures, section 2.10). It
+* drains a held 0.4 V on 1 pF by 20 nV in a 50 ns hold.
+.option rshunt=1e12
+
 * ------------------------------------------------------------------------------
 * Supplies and reference
 * ------------------------------------------------------------------------------

@@ -9,8 +9,11 @@ Bhasel tone bench: 31/64 fs coherent tone sampled by the whole circuit
 .param fin    = {31/64*fs}
 .param ampl   = 0.2
 .param vicm   = 0.15
+* The record is the last 64 holds; the twelve holds before 1.2 us are left
+* for the start, and 66 cycles after it leave two holds to spare. Supply
+* power is the mean over the same span.
 .csparam tstart = 1.2u
-.csparam tstop  = {1.2u + 80/10e6}
+.csparam tstop  = {1.2u + 66/10e6}
 
 * ------------------------------------------------------------------------------
 * Input tone and test controls

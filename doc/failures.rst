@@ -511,3 +511,33 @@ load, so it needs no clock and no new operating point, and the fit ends
 where the error first falls below 2 mV, against the value 45 ns after the
 step. The hold time comes from a run of the phase generator with the switch
 network as its load.
+
+2.10 Operating point at slow_cold with the input-short dummy
+------------------------------------------------------------
+
+With the off dummy of section 1.25 in place, the first whole sign-off run
+gave no value for the tone, settle, cm and padread rows at slow_cold: gmin
+stepping, source stepping and the transient fallback all failed, the last
+with 'timestep too small' at node iref. Hand runs of the tone deck at that
+corner with gmin at 1e-13, cshunt at 1e-17, method trap or a hundred gmin
+and source steps failed the same way; without the dummy the transient
+fallback converged. A 1 Tohm rshunt from every node to ground lets source
+stepping converge, and the rig now sets it. It drains a 0.4 V hold on 1 pF
+by 20 nV in 50 ns.
+
+The operating point so found again has both outputs near vdd, and from it
+the hold CM at slow_cold stayed near vdd for five holds and then decayed,
+to 79.2 mV at the eleventh hold, the first that the cm bench reads (signoff
+sim of the cm bench, extracted core). The 90 holds of the tone run at the
+same corner show the settled hold CM moving between 46.0 and 52.5 mV with
+the tone's 64-hold pattern. The cm bench now starts as the startup bench
+does, every node at zero and the supplies ramped in 50 ns (uic), and reads
+52.3, 14.6 and -46.4 mV at slow_cold, typical and fast_hot. The other
+transient benches still start from the operating point; their figures are
+differential and their skipped holds cover the recovery (section 2.5).
+
+Two changes keep CI inside its 30 minutes, each checked by a hand run of
+the deck at typical against the old setting. The cm and offset benches step
+at most 0.5 ns instead of 0.2 ns (hold CM within 0.2 mV, offset within
+0.01 uV, a quarter less time), and the tone bench stops 66 cycles after
+1.2 us instead of 80, since its record is the last 64 holds.

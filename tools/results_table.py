@@ -94,7 +94,7 @@ def table():
         for corner in CORNERS:
             at = [entry for entry in found if entry["where"].split()[0] == corner]
             if name in SAMPLED and item is not None:
-                cells.append(re.sub(r"^(\S+) .*", r"\1", item["text"]) + f" ({SAMPLED[name]})"
+                cells.append(number(re.match(r"\S+", item["text"]).group(0)) + f" ({SAMPLED[name]})"
                              if corner == "typical" else "")
             elif len(at) == 1:
                 suffix = at[0]["where"][len(corner):].strip()
@@ -111,6 +111,8 @@ def table():
             held = all(row.get("min", -1e300) <= float(entry["value"]) <= row.get("max", 1e300)
                        for entry in found)
             status = "met" if held else "missed"
+        if "min" not in row and "max" not in row:
+            status = "printed"
         if row.get("stretch"):
             status += ", stretch"
         unit = f" ({row['unit']})" if row.get("unit") else ""
