@@ -368,7 +368,9 @@ bin by bin. Three attempts are recorded.
    transistor THD was the second harmonic of the short switch's
    asymmetry, which no model term holds, and was fixed in the circuit
    (section 1.25).
-2. With the dummy in place, the sign-off run gave AGREEMENT_TWO. In a hand
+2. With the dummy in place, the whole sign-off run gave 4.37 dB (model
+   -91.4 dBc, transistors -87.0 dBc, with -91.4 dBc in each of the second
+   and third harmonics). In a hand
    run of the tone bench the third harmonic was -90.8 dBc against the
    model's -91.6 dBc from the switch term, and the other harmonic bins held
    -93 to -100 dBc, the floor of the simulator at reltol 1e-3 (the bins
@@ -378,11 +380,68 @@ bin by bin. Three attempts are recorded.
    harmonic. The model is then 7.4 dB above the transistors. At slow_cold,
    where S1 reaches 37 ohm at 0.45 V, the switch term gives -79.4 dBc
    against -80.2 dBc from the transistors, but at typical the first-order
-   tracking term overstates the third harmonic of S1 by about 13 dB. Its
-   cause was not found. The sign-off tone bench stays at reltol 1e-3,
-   because at 2e-4 a tone run took between two and three times as long.
+   tracking term overstates the third harmonic of S1 by about 13 dB. The
+   sign-off tone bench stays at reltol 1e-3, because at 2e-4 a tone run
+   took between two and three times as long.
 
-The goal stays open in signoff/pending with the figure of the sign-off run.
+After the third attempt the sampling network was run alone, to find why:
+the switches and clkgen cells at typical, the virtual ground held at 0 V
+and the outputs and V2 at 0.40 V, the 0.8 Vpp tone at 31/64 fs through
+50 ohm, reltol 1e-5, with the 64 samples read across C1 0.5 ns after each
+ph1e falling edge (hand runs, schematic; four runs of 16 samples each, the
+tone's phase advanced by 16 samples from one to the next).
+
+=====================================  ===============  ======================
+Sampling network at typical            third harmonic   phase against the
+                                       (dBc)            model's switch term
+=====================================  ===============  ======================
+as drawn                               -112.5           +29 deg
+S1 as a linear 4.18 ohm resistor       -92.0            +170 deg
+the same, without S1s and S1d          -91.6            +161 deg
+S1 linear and S2 an ideal switch       -106.0           -
+model, switch term alone               -91.7            0
+=====================================  ===============  ======================
+
+The model's switch term is right in size: the rest of the network, with
+S1 made linear, holds a third harmonic of the same size at nearly the
+opposite phase, and the two cancel to -112.5 dBc in the circuit as drawn.
+With S2 also made an ideal 600 ohm switch, the third harmonic fell to
+-106.0 dBc, near that run's own floor (its other harmonic bins lie at -108
+to -120 dBc). The opposing term is therefore S2's: the 1 um bottom-plate
+switch carries the tracking current through about 600 ohm and sets the
+sampling instant, and both its drop and its turn-off follow the input's
+slope. The model has no term for it, so it overstates the third
+harmonic at typical and at slow_cold (-79.3 dBc against -87.8 dBc in the
+sign-off run). A term for S2 is left for the model's next revision, and
+the switch term is not scaled to the transistor figure. The goal stays
+open in signoff/pending with the figure of the sign-off run.
+
+1.27 THD at fast_hot
+--------------------
+
+The sign-off run gives -61.9 dBc of THD at fast_hot (third harmonic
+-62.2 dBc, fifth -73.5 dBc) against the limit of -60, while the model gives
+-94.0 dBc. The held values lie on a smooth S curve, 350 to 390 uV inside
+the straight line at either end of the 0.8 V swing. What was run at
+fast_hot, on the extracted core (hand runs of the tone deck unless said):
+
+- The opamp's own static transfer, from the model bench's DC sweep, bends
+  by no more than 11 uV over the same swing, so the loss is not its static
+  gain.
+- S2, S3 and S5 made ideal switches: -61.2 dBc. Their subthreshold current
+  from the virtual ground, which dips to -0.18 V at the start of hold, is
+  not the cause.
+- The sampling network alone (as in section 1.26, at fast_hot) gives
+  -75.1 dBc of third harmonic, in phase with the cube of the signal rather
+  than with its slope, and -112.0 dBc without S1s and S1d, the two 180 um
+  off switches between the halves; a term that follows the level and not
+  the slope, at 85 C alone, points to their leakage.
+- The whole circuit without S1s and S1d: -63.8 dBc.
+
+So the sampling network adds about 2 dB, and the larger part arises in
+hold, in a way that the static sweep does not see. It is not yet found. The
+thd row is met with 1.9 dB to spare, and the model, which has no term for
+it, is 32 dB below the transistors at this corner.
 
 2. Benches and tools
 ====================
