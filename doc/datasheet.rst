@@ -84,17 +84,17 @@ The test inputs of the S/H are driven by bhasel_ctrl (rtl/bhasel_ctrl.sv),
 a SystemVerilog state machine clocked by the tester clock tck. Its ports are
 given in the table below.
 
-============  =========  ==================================================
-Port          Direction  Function
-============  =========  ==================================================
-tck           input      tester clock, one state a rising edge
-trst_n        input      asynchronous reset to IDLE, active low
-test_mode     input      enables stepping and every output
-test_short    output     to the S/H test_short pin
-test_hold     output     to the S/H test_hold pin
-test_en       output     to the S/H test_en pin
-test_sel[1:0] output     to the S/H test_sel1 and test_sel0 pins
-============  =========  ==================================================
+=============  =========  ==================================================
+Port           Direction  Function
+=============  =========  ==================================================
+tck            input      tester clock, one state a rising edge
+trst_n         input      asynchronous reset to IDLE, active low
+test_mode      input      enables stepping and every output
+test_short     output     to the S/H test_short pin
+test_hold      output     to the S/H test_hold pin
+test_en        output     to the S/H test_en pin
+test_sel[1:0]  output     to the S/H test_sel1 and test_sel0 pins
+=============  =========  ==================================================
 
 The controller steps on each rising tck while test_mode is high, in the
 order of the table below, and returns to IDLE after OUT_N. The decode of
@@ -560,17 +560,17 @@ this revision, with the core extracted. They are not part of CI. The table
 gives the figures of the loop, cm, startup and settle benches, each against
 the same limits as the locked rows.
 
-=======================  =======  =====  ========  =======  =======  ========  ========
-Crossing                 pm_hold  pm_cm  pm_reset  hold_cm  startup  level     settling
-                         (deg)    (deg)  _cm (deg) (mV)     (cycles) (mV)      (mV)
-=======================  =======  =====  ========  =======  =======  ========  ========
-ss, 85 C, 1.08 V, bcs    87.5     67.4   55.9      +26.3    8        +20.5     0.09
-sf, 27 C, 1.2 V          95.0     70.1   60.7      +21.2    10       +16.4     0.29
-fs, 27 C, 1.2 V          94.3     70.2   61.3      +6.0     10       -0.3      0.58
-ff, 85 C, 1.08 V, bcs    88.4     67.0   57.0      -35.3    9        -32.1     0.36
-slow_cold, fixed iref    not run  -      -         +94.7    10       +83.4     0.21
-fast_hot, fixed iref     not run  -      -         -87.6    8        -85.2     0.60
-=======================  =======  =====  ========  =======  =======  ========  ========
+=======================  =======  =====  =========  =======  ========  ========  ========
+Crossing                 pm_hold  pm_cm  pm_reset   hold_cm  startup   level     settling
+                         (deg)    (deg)  _cm (deg)  (mV)     (cycles)  (mV)      (mV)
+=======================  =======  =====  =========  =======  ========  ========  ========
+ss, 85 C, 1.08 V, bcs    87.5     67.4   55.9       +26.3    8         +20.5     0.09
+sf, 27 C, 1.2 V          95.0     70.1   60.7       +21.2    10        +16.4     0.29
+fs, 27 C, 1.2 V          94.3     70.2   61.3       +6.0     10        -0.3      0.58
+ff, 85 C, 1.08 V, bcs    88.4     67.0   57.0       -35.3    9         -32.1     0.36
+slow_cold, fixed iref    not run  -      -          +94.7    10        +83.4     0.21
+fast_hot, fixed iref     not run  -      -          -87.6    8         -85.2     0.60
+=======================  =======  =====  =========  =======  ========  ========  ========
 
 Every crossing meets every row with iref tracking rppd. With a fixed 10 uA
 iref the hold CM misses its 60 mV limit at slow_cold and fast_hot, because

@@ -343,7 +343,7 @@ typical, slow_cold and fast_hot on the extracted core (signoff sim), within
 the limit of 10.
 
 1.25 Second harmonic from the input-short switch
------------------------------------------------
+------------------------------------------------
 
 At typical the transistor THD was -81.0 dBc, about 10 dB above the error
 model, and almost all of it was the second harmonic (bin 2 of the record,
