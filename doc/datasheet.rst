@@ -159,9 +159,11 @@ controller's own sequence.
 
 The table below gives every row of the specification and the project's own
 rows, as the last whole sign-off run on the circuit of this revision
-measured them (`signoff run signoff/bhasel.toml` and `signoff run
-signoff/bhasel_core.toml`). The source column says where each figure comes
-from. Extracted core means the whole circuit with the core extracted from
+measured them (`.ci/run` on a clean clone: `signoff run
+signoff/bhasel.toml` and `signoff run signoff/bhasel_core.toml`). Figures
+near the simulator's floor differ from run to run by up to 3 dB (Bhasel
+design failures, section 2.11). The source column says where each figure
+comes from. Extracted core means the whole circuit with the core extracted from
 its layout (capacitance only) and the other blocks as schematics with
 estimated wire loads, and schematic means every block as a schematic. The
 noise figure is an estimate from .noise plus sampled kT/C, read on the ADC
@@ -184,30 +186,30 @@ README's table of results is the same table.
      - Status
    * - function_typical (dB)
      - at least 58
-     - 82.9
+     - 81.3
      - 
      - 
      - extracted core
      - met
    * - function (dB)
      - at least 58
-     - 82.9
-     - 85.6
+     - 81.3
+     - 82.4
      - 61.9
      - extracted core
      - met
    * - thd (dBc)
      - at most -60
-     - -87.0
-     - -87.8
+     - -87.2
+     - -86.6
      - -61.9
      - extracted core
      - met
    * - settling (mV)
      - at most 1
-     - 0.44
+     - 0.46
      - 0.74
-     - 0.6
+     - 0.62
      - extracted core
      - met
    * - noise (uV)
@@ -219,14 +221,14 @@ README's table of results is the same table.
      - pending
    * - hold_cm (mV)
      - -60 to 60
-     - 14.6
-     - 52.3
-     - -46.4
+     - 14.7
+     - 52.4
+     - -45.8
      - extracted core
      - met
    * - hold_cm_mismatch (mV)
      - -60 to 60
-     - 38.9 (worst of 20)
+     - 39.0 (worst of 20)
      - 
      - 
      - extracted core
@@ -234,7 +236,7 @@ README's table of results is the same table.
    * - pm_hold (deg)
      - at least 55
      - 94.3
-     - 102.0
+     - 101.9
      - 88.2
      - extracted core
      - met
@@ -254,7 +256,7 @@ README's table of results is the same table.
      - met
    * - thd_typical (dBc)
      - at most -66
-     - -87.0
+     - -87.2
      - 
      - 
      - extracted core
@@ -269,15 +271,15 @@ README's table of results is the same table.
    * - pm_reset (deg)
      - at least 45
      - 99.3
-     - 109.7
+     - 109.6
      - 88.2
      - extracted core
      - met
    * - pm_cm (deg)
      - at least 45
-     - 70.3
-     - 73.3
-     - 66.5
+     - 69.8
+     - 72.9
+     - 66.0
      - extracted core
      - met
    * - startup (cycles)
@@ -289,9 +291,9 @@ README's table of results is the same table.
      - met
    * - pad_reading (mV)
      - at most 1
-     - 0.0023
-     - 0.065
-     - 0.0017
+     - 0.0021
+     - 0.057
+     - 0.0016
      - extracted core
      - met
    * - model_thd (dBc)
@@ -340,14 +342,14 @@ README's table of results is the same table.
      - -60 to 60
      - 9.44
      - 46.4
-     - -41.9
+     - -42.0
      - extracted core
      - met
    * - pm_reset_cm (deg)
      - at least 45
-     - 61.0
-     - 64.1
-     - 57.2
+     - 60.9
+     - 63.9
+     - 57.0
      - extracted core
      - met
    * - headroom (mV)
@@ -373,14 +375,14 @@ README's table of results is the same table.
      - met
    * - core_pm_hold (deg)
      - at least 55
-     - 94.5
+     - 94.4
      - 102.9
-     - 86.0
+     - 85.9
      - extracted core alone
      - met
    * - model_thd_agreement_db, goal (dB)
      - at most 3
-     - 4.37
+     - 4.2
      - 
      - 
      - model against transistors
@@ -485,12 +487,12 @@ below.
      - 3.60
    * - hold slew rate, rising step (V/us)
      - 43
-     - 40
+     - 39
      - 40
    * - hold time constant, rising step (ns)
-     - 4.46
-     - 5.41
-     - 3.99
+     - 4.42
+     - 5.38
+     - 3.97
    * - hold to ADC sampling edge (ns)
      - 47.9
      - 46.9
@@ -520,9 +522,9 @@ below.
      - -109.1
      - -95.5
    * - THD of the settling term (dBc)
-     - -110.6
-     - -95.8
-     - -117.7
+     - -110.8
+     - -95.7
+     - -117.8
    * - model THD, 64 samples (dBc)
      - -91.4
      - -79.3
@@ -538,10 +540,10 @@ below.
 
 .. end of model table
 
-The sign-off run puts the model 4.4 dB below the transistor THD at
-typical (-91.4 against -87.0 dBc), where the transistor record is near the
-simulator's floor at reltol 1e-3, and 8.5 dB above it at slow_cold (-79.3
-against -87.8 dBc). Runs of the sampling network alone show why: the
+The sign-off run puts the model 4.2 dB below the transistor THD at
+typical (-91.4 against -87.2 dBc), where the transistor record is near the
+simulator's floor at reltol 1e-3, and 7.3 dB above it at slow_cold (-79.3
+against -86.6 dBc). Runs of the sampling network alone show why: the
 model's switch term is right in size, but the bottom-plate switch S2,
 which carries the tracking current and sets the sampling instant, adds a
 third harmonic of the same size at nearly the opposite phase, which the

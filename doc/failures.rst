@@ -368,9 +368,10 @@ bin by bin. Three attempts are recorded.
    transistor THD was the second harmonic of the short switch's
    asymmetry, which no model term holds, and was fixed in the circuit
    (section 1.25).
-2. With the dummy in place, the whole sign-off run gave 4.37 dB (model
-   -91.4 dBc, transistors -87.0 dBc, with -91.4 dBc in each of the second
-   and third harmonics). In a hand
+2. With the dummy in place, two whole sign-off runs of the same revision
+   gave 4.37 and 4.20 dB (model -91.4 dBc, transistors -87.0 and
+   -87.2 dBc, with the second and third harmonics at -91.4 and -91.4 dBc in
+   the first and -98.6 and -91.0 dBc in the second; section 2.11). In a hand
    run of the tone bench the third harmonic was -90.8 dBc against the
    model's -91.6 dBc from the switch term, and the other harmonic bins held
    -93 to -100 dBc, the floor of the simulator at reltol 1e-3 (the bins
@@ -411,16 +412,16 @@ to -120 dBc). The opposing term is therefore S2's: the 1 um bottom-plate
 switch carries the tracking current through about 600 ohm and sets the
 sampling instant, and both its drop and its turn-off follow the input's
 slope. The model has no term for it, so it overstates the third
-harmonic at typical and at slow_cold (-79.3 dBc against -87.8 dBc in the
-sign-off run). A term for S2 is left for the model's next revision, and
+harmonic at typical and at slow_cold (-79.3 dBc against -87.8 and
+-86.6 dBc in the two sign-off runs). A term for S2 is left for the model's next revision, and
 the switch term is not scaled to the transistor figure. The goal stays
 open in signoff/pending with the figure of the sign-off run.
 
 1.27 THD at fast_hot
 --------------------
 
-The sign-off run gives -61.9 dBc of THD at fast_hot (third harmonic
--62.2 dBc, fifth -73.5 dBc) against the limit of -60, while the model gives
+Both sign-off runs give -61.9 dBc of THD at fast_hot (third harmonic
+-62.2 dBc, fifth -73.5 and -74.0 dBc) against the limit of -60, while the model gives
 -94.0 dBc. The held values lie on a smooth S curve, 350 to 390 uV inside
 the straight line at either end of the 0.8 V swing. What was run at
 fast_hot, on the extracted core (hand runs of the tone deck unless said):
@@ -591,7 +592,8 @@ sim of the cm bench, extracted core). The 90 holds of the tone run at the
 same corner show the settled hold CM moving between 46.0 and 52.5 mV with
 the tone's 64-hold pattern. The cm bench now starts as the startup bench
 does, every node at zero and the supplies ramped in 50 ns (uic), and reads
-52.3, 14.6 and -46.4 mV at slow_cold, typical and fast_hot. The other
+52.3, 14.6 and -46.4 mV at slow_cold, typical and fast_hot (signoff sim,
+extracted core). The other
 transient benches still start from the operating point; their figures are
 differential and their skipped holds cover the recovery (section 2.5).
 
@@ -600,3 +602,20 @@ the deck at typical against the old setting. The cm and offset benches step
 at most 0.5 ns instead of 0.2 ns (hold CM within 0.2 mV, offset within
 0.01 uV, a quarter less time), and the tone bench stops 66 cycles after
 1.2 us instead of 80, since its record is the last 64 holds.
+
+2.11 Extracted core from run to run
+-----------------------------------
+
+Two whole sign-off runs of the same revision, one in the working checkout
+and one on a clean clone, gave different figures wherever the simulator's
+floor sets them: SINAD 82.9 and 81.3 dB at typical, 85.6 and 82.4 dB at
+slow_cold, THD -87.0 and -87.2 dBc at typical, and the model agreement
+4.37 and 4.20 dB. Rows far from the floor moved by a few per cent at most
+(hold CM 52.3 and 52.4 mV at slow_cold, settling 0.44 and 0.46 mV at
+typical). The
+layout script wrote the same shapes both times (3246 polygons and 17
+labels in the top cell), but the two extracted netlists differ in 218 lines
+of coupling capacitance of tens of aF, several of them between the same
+node and a different internal net. The extraction is signoff's. The
+figures in the README and the datasheet come from the clean-clone run.
+

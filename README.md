@@ -49,8 +49,9 @@ records.
 
 The table below gives every row of the specification and the project's own
 rows, as the last whole sign-off run on the circuit of this revision
-measured them (`signoff run signoff/bhasel.toml` and `signoff run
-signoff/bhasel_core.toml`), and is the datasheet's table of
+measured them (`.ci/run` on a clean clone: `signoff run
+signoff/bhasel.toml` and `signoff run signoff/bhasel_core.toml`), and is
+the datasheet's table of
 characteristics. The source column says where each figure comes from:
 extracted core means the whole circuit with the core extracted from its
 layout (capacitance only) and the other blocks as schematics with estimated
@@ -63,35 +64,35 @@ signoff/pending with their best figure and reason.
 
 | Row | Limit | typical | slow_cold | fast_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| function_typical (dB) | at least 58 | 82.9 |  |  | extracted core | met |
-| function (dB) | at least 58 | 82.9 | 85.6 | 61.9 | extracted core | met |
-| thd (dBc) | at most -60 | -87.0 | -87.8 | -61.9 | extracted core | met |
-| settling (mV) | at most 1 | 0.44 | 0.74 | 0.6 | extracted core | met |
+| function_typical (dB) | at least 58 | 81.3 |  |  | extracted core | met |
+| function (dB) | at least 58 | 81.3 | 82.4 | 61.9 | extracted core | met |
+| thd (dBc) | at most -60 | -87.2 | -86.6 | -61.9 | extracted core | met |
+| settling (mV) | at most 1 | 0.46 | 0.74 | 0.62 | extracted core | met |
 | noise (uV) | at most 150 |  | 201.1 at 85 C |  | extracted core, estimate | pending |
-| hold_cm (mV) | -60 to 60 | 14.6 | 52.3 | -46.4 | extracted core | met |
-| hold_cm_mismatch (mV) | -60 to 60 | 38.9 (worst of 20) |  |  | extracted core | met |
-| pm_hold (deg) | at least 55 | 94.3 | 102.0 | 88.2 | extracted core | met |
+| hold_cm (mV) | -60 to 60 | 14.7 | 52.4 | -45.8 | extracted core | met |
+| hold_cm_mismatch (mV) | -60 to 60 | 39.0 (worst of 20) |  |  | extracted core | met |
+| pm_hold (deg) | at least 55 | 94.3 | 101.9 | 88.2 | extracted core | met |
 | offset (mV) | -15 to 15 | 8.32 (3 sigma of 20) |  |  | extracted core | met |
 | power (mW) | at most 1.2 | 1.19 |  |  | extracted core | met |
-| thd_typical (dBc) | at most -66 | -87.0 |  |  | extracted core | met, stretch |
+| thd_typical (dBc) | at most -66 | -87.2 |  |  | extracted core | met, stretch |
 | model_sndr (dB) | at least 58 | 63.2 | 63.8 | 59.3 | model | met, stretch |
-| pm_reset (deg) | at least 45 | 99.3 | 109.7 | 88.2 | extracted core | met |
-| pm_cm (deg) | at least 45 | 70.3 | 73.3 | 66.5 | extracted core | met |
+| pm_reset (deg) | at least 45 | 99.3 | 109.6 | 88.2 | extracted core | met |
+| pm_cm (deg) | at least 45 | 69.8 | 72.9 | 66.0 | extracted core | met |
 | startup (cycles) | at most 10 | 10.0 | 9 | 9 | extracted core | met |
-| pad_reading (mV) | at most 1 | 0.0023 | 0.065 | 0.0017 | extracted core | met |
+| pad_reading (mV) | at most 1 | 0.0021 | 0.057 | 0.0016 | extracted core | met |
 | model_thd (dBc) | printed | -91.4 |  |  | model | printed, stretch |
 | logic_bench | at most 0 | 0 |  |  | Icarus | met |
 | logic_reset | at most 0 | 0 |  |  | Icarus | met |
 | flow_violations | at most 0 | 0 |  |  | routed controller | met |
 | flow_setup (ns) | at least 0 | 58.8 |  |  | routed controller | met |
 | flow_hold (ns) | at least 0 | 0.13 |  |  | routed controller | met |
-| startup_level (mV) | -60 to 60 | 9.44 | 46.4 | -41.9 | extracted core | met |
-| pm_reset_cm (deg) | at least 45 | 61.0 | 64.1 | 57.2 | extracted core | met |
+| startup_level (mV) | -60 to 60 | 9.44 | 46.4 | -42.0 | extracted core | met |
+| pm_reset_cm (deg) | at least 45 | 60.9 | 63.9 | 57.0 | extracted core | met |
 | headroom (mV) | at least 25 | 94.0 | 39.1 | 57.4 | schematic | met |
 | headroom_vg75 (mV) | at least 50 |  |  | 4.15 | schematic | pending |
 | s1_resistance (ohm) | at most 20 | 7.03 | 14.9 | 5.21 | model | met |
-| core_pm_hold (deg) | at least 55 | 94.5 | 102.9 | 86.0 | extracted core alone | met |
-| model_thd_agreement_db, goal (dB) | at most 3 | 4.37 |  |  | model against transistors | pending |
+| core_pm_hold (deg) | at least 55 | 94.4 | 102.9 | 85.9 | extracted core alone | met |
+| model_thd_agreement_db, goal (dB) | at most 3 | 4.2 |  |  | model against transistors | pending |
 
 <!-- end of results table -->
 
