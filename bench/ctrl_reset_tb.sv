@@ -4,7 +4,7 @@
 
 module ctrl_reset_tb;
 
-    localparam int STATES = 11;
+    localparam int STATES = 15;
 
     logic       tck       = 1'b0;
     logic       trst_n    = 1'b1;
@@ -110,7 +110,7 @@ module ctrl_reset_tb;
         end
 
         // Reset from TAIL_REF, every output high before it
-        repeat (6) clock();
+        repeat (8) clock();
         set_modes(2'b10);
         set_reset(1'b0);
         expect_zero_both("reset asserted from TAIL_REF");

@@ -4,7 +4,7 @@
 
 module ctrl_tb;
 
-    localparam int STATES = 11;
+    localparam int STATES = 15;
     localparam int REPORTED = 10;
 
     logic       tck       = 1'b0;
@@ -45,17 +45,21 @@ module ctrl_tb;
 
     // index in sequence order, short, hold, en, sel
     initial begin
-        row(0,  "IDLE",        1'b0, 1'b0, 1'b0, 2'd0);
-        row(1,  "SHORT_RUN_P", 1'b1, 1'b0, 1'b0, 2'd0);
-        row(2,  "SHORT_P",     1'b1, 1'b1, 1'b1, 2'd0);
-        row(3,  "SHORT_RUN_N", 1'b1, 1'b0, 1'b0, 2'd0);
-        row(4,  "SHORT_N",     1'b1, 1'b1, 1'b1, 2'd1);
-        row(5,  "TAIL",        1'b1, 1'b1, 1'b1, 2'd2);
-        row(6,  "TAIL_REF",    1'b1, 1'b1, 1'b1, 2'd3);
-        row(7,  "OUT_RUN_P",   1'b0, 1'b0, 1'b0, 2'd0);
-        row(8,  "OUT_P",       1'b0, 1'b1, 1'b1, 2'd0);
-        row(9,  "OUT_RUN_N",   1'b0, 1'b0, 1'b0, 2'd0);
-        row(10, "OUT_N",       1'b0, 1'b1, 1'b1, 2'd1);
+        row(0,  "IDLE",         1'b0, 1'b0, 1'b0, 2'd0);
+        row(1,  "SHORT_RUN",    1'b1, 1'b0, 1'b0, 2'd0);
+        row(2,  "SHORT_FREEZE", 1'b1, 1'b1, 1'b0, 2'd0);
+        row(3,  "SHORT_SETTLE", 1'b1, 1'b1, 1'b1, 2'd0);
+        row(4,  "SHORT_P1",     1'b1, 1'b1, 1'b1, 2'd0);
+        row(5,  "SHORT_N",      1'b1, 1'b1, 1'b1, 2'd1);
+        row(6,  "SHORT_P2",     1'b1, 1'b1, 1'b1, 2'd0);
+        row(7,  "TAIL",         1'b1, 1'b1, 1'b1, 2'd2);
+        row(8,  "TAIL_REF",     1'b1, 1'b1, 1'b1, 2'd3);
+        row(9,  "OUT_RUN",      1'b0, 1'b0, 1'b0, 2'd0);
+        row(10, "OUT_FREEZE",   1'b0, 1'b1, 1'b0, 2'd0);
+        row(11, "OUT_SETTLE",   1'b0, 1'b1, 1'b1, 2'd0);
+        row(12, "OUT_P1",       1'b0, 1'b1, 1'b1, 2'd0);
+        row(13, "OUT_N",        1'b0, 1'b1, 1'b1, 2'd1);
+        row(14, "OUT_P2",       1'b0, 1'b1, 1'b1, 2'd0);
     end
 
     // Model state, moved only by the stimulus tasks below

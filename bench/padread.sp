@@ -8,7 +8,20 @@ Bhasel padread bench: input-short offset read through the mux and pad
 .param vstart = {vdd}
 .param tramp  = 1n
 .param vicm   = 0.15
-.csparam tstop  = 2.6u
+
+* ------------------------------------------------------------------------------
+* Tester timing
+* ------------------------------------------------------------------------------
+* tck edges fall 25 ns after a clk falling edge, clear of the edge on which
+* the hold synchroniser loads. The S/H runs in normal operation until
+* tck_first, long enough to settle from power-up.
+.param tck_period = 400n
+.param tck_first  = 1.225u
+.param strobe     = 50n
+.param read_p1    = {tck_first + 4*tck_period - strobe}
+.param read_n     = {read_p1 + tck_period}
+.param read_p2    = {read_n + tck_period}
+.csparam tstop    = {tck_first + 6*tck_period}
 
 * ------------------------------------------------------------------------------
 * Inputs at their common mode
@@ -19,16 +32,18 @@ Vsn    sn     0  {vicm}
 * ------------------------------------------------------------------------------
 * Tester
 * ------------------------------------------------------------------------------
-* tck rises every 500 ns from 0.6 us, so the controller runs SHORT_RUN_P,
-* SHORT_P, SHORT_RUN_N and SHORT_N for one period each. The tester strobes
-* the pad 50 ns before the end of SHORT_P and of SHORT_N, after equal dwells
-* in hold.
-Vtck   tcks   0  pulse(0 {vdd} 0.6u 0.2n 0.2n 250n 500n)
+* The controller steps through SHORT_RUN, SHORT_FREEZE, SHORT_SETTLE,
+* SHORT_P1, SHORT_N and SHORT_P2, one tck period each. The tester strobes the pad on the
+* falling edges of v(read), late in each of the three reading states.
+Vtck   tcks   0  pulse(0 {vdd} {tck_first} 0.2n 0.2n {tck_period/2 - 0.2n} {tck_period})
 Vtrst  trsts  0  pwl(0 0 0.2u 0 0.2002u {vdd})
 Vmode  modes  0  {vdd}
-Vread  read   0  pwl(0 1 1.55u 1 1.5502u 0 1.6u 0 1.6002u 1 2.55u 1 2.5502u 0)
+Vread  read   0  pwl(0 1 {read_p1} 1 {read_p1 + 0.2n} 0 {read_p1 + strobe} 0
++                    {read_p1 + strobe + 0.2n} 1 {read_n} 1 {read_n + 0.2n} 0
++                    {read_n + strobe} 0 {read_n + strobe + 0.2n} 1
++                    {read_p2} 1 {read_p2 + 0.2n} 0)
 
-.save v(outp) v(outn) v(pad) v(read)
+.save v(adcp) v(adcn) v(xdut.ph2) v(short) v(pad) v(read) v(outp) v(outn)
 
 .control
 set num_threads=1
@@ -39,6 +54,6 @@ set xtrtol=7
 tran 0.1n $&tstop 0 0.2n
 set wr_singlescale
 set wr_vecnames
-wrdata padread.dat v(outp) v(outn) v(pad) v(read)
+wrdata padread.dat v(adcp) v(adcn) v(xdut.ph2) v(short) v(pad) v(read) v(outp) v(outn)
 .endc
 .end

@@ -1,23 +1,21 @@
 # ==============================================================================
 # offset.py : output offset and its reading through the pad
 # ==============================================================================
-"""Offset bench in input-short, and the tester reading of it at the pad.
-
-The pad carries outp at the first falling edge of v(read) and outn at the
-second. The S/H outputs are sampled at the same two instants, so hold droop
-between the reads cancels from error_mv.
-"""
+"""Offset of the running S/H in input-short, and the tester's reading of it."""
 
 import numpy as np
 
-from bhasel.waveform import OUTN, OUTP, TIME
+from bhasel.waveform import HOLD_CLOCK, HOLD_LAG, OUTPUT_COLUMNS
 
 OFFSET_HOLDS = 4                                # averaged at the end
 OFFSET_LEAST = 6
+FROZEN_RATIO = 1.5                              # ph2 pulse over the median width
+SPACING      = 1e-9                             # s, allowed inequality of the read gaps
+SHORT        = "v(short)"
 PAD          = "v(pad)"
 READ_CLOCK   = "v(read)"
 
-PADREAD_COLUMNS = (TIME, OUTP, OUTN, PAD, READ_CLOCK)
+PADREAD_COLUMNS = OUTPUT_COLUMNS + (SHORT, PAD, READ_CLOCK)
 
 
 def offset(waveform):
@@ -25,17 +23,81 @@ def offset(waveform):
     return {"offset_mv": 1e3 * np.mean(holds[-OFFSET_HOLDS:])}
 
 
-def padread(waveform):
-    reads = waveform.edges(READ_CLOCK)
-    if reads.size != 2:
-        raise waveform.error(f"{reads.size} falling edges of {READ_CLOCK}, exactly 2 are needed")
-    first, second = reads
+# ------------------------------------------------------------------------------
+# Hold pulses
+# ------------------------------------------------------------------------------
 
-    pad_outp, pad_outn = waveform.sample(waveform[PAD], [first, second])
-    reading = pad_outp - pad_outn
-    true_offset = waveform.sample(waveform[OUTP], first) - waveform.sample(waveform[OUTN], second)
+def logic_threshold(waveform):
+    clock = waveform[HOLD_CLOCK]
+    return 0.5 * (clock.min() + clock.max())
+
+
+def hold_pulses(waveform):
+    """Rising and falling edges of every whole ph2 pulse, and the widest normal width."""
+    rises = waveform.edges(HOLD_CLOCK, falling=False)
+    falls = waveform.edges(HOLD_CLOCK)
+    falls = falls[falls > rises[0]] if rises.size else falls[:0]
+    if falls.size == 0:
+        raise waveform.error(f"no whole pulse of {HOLD_CLOCK}")
+    rises = rises[:falls.size]
+    return rises, falls, FROZEN_RATIO * np.median(falls - rises)
+
+
+def running_offset(waveform, before):
+    """Mean differential on the ADC capacitors over the last holds before a time.
+
+    A hold counts when input-short was already asserted as the S/H began to
+    sample it, at the end of the previous hold.
+    """
+    _, falls, _ = hold_pulses(waveform)
+    previous_falls = np.concatenate([[waveform.time[0]], falls[:-1]])
+    shorted = waveform.sample(waveform[SHORT], previous_falls) > logic_threshold(waveform)
+
+    times = falls + HOLD_LAG
+    chosen = times[shorted & (times < before)]
+    if chosen.size < OFFSET_HOLDS:
+        raise waveform.error(f"{chosen.size} running holds in input-short before "
+                             f"{before:.6g} s, the measurement needs {OFFSET_HOLDS}")
+    return float(np.mean(waveform.sample(waveform.differential(), chosen[-OFFSET_HOLDS:])))
+
+
+# ------------------------------------------------------------------------------
+# Pad reading
+# ------------------------------------------------------------------------------
+
+def check_reads(waveform, reads):
+    """Three equally spaced reads, each inside a hold longer than any running one."""
+    if reads.size != 3:
+        raise waveform.error(f"{reads.size} falling edges of {READ_CLOCK}, exactly 3 are needed")
+    gaps = np.diff(reads)
+    if abs(gaps[1] - gaps[0]) > SPACING:
+        raise waveform.error(f"the reads are not equally spaced ({gaps[0]:.6g} s "
+                             f"and {gaps[1]:.6g} s)")
+
+    _, _, widest = hold_pulses(waveform)
+    threshold = logic_threshold(waveform)
+    starts = waveform.edges(HOLD_CLOCK, falling=False)
+    for read in reads:
+        started = starts[starts < read]
+        if (waveform.sample(waveform[HOLD_CLOCK], read) < threshold or started.size == 0
+                or read - started[-1] < widest):
+            raise waveform.error(f"the read at {read:.6g} s is not in a frozen hold")
+
+
+def padread(waveform):
+    """outp, outn and outp again on the pad, against the running offset.
+
+    Averaging the two outp reads places them at the time of the outn read,
+    so a linear drift of the frozen output cancels.
+    """
+    reads = waveform.edges(READ_CLOCK)
+    check_reads(waveform, reads)
+
+    outp_first, outn, outp_again = waveform.sample(waveform[PAD], reads)
+    reading = 0.5 * (outp_first + outp_again) - outn
+    running = running_offset(waveform, reads[0])
     return {
-        "error_mv":   1e3 * abs(reading - true_offset),
+        "error_mv":   1e3 * abs(reading - running),
         "reading_mv": 1e3 * reading,
-        "offset_mv":  1e3 * true_offset,
+        "offset_mv":  1e3 * running,
     }

@@ -455,35 +455,155 @@ def test_startup_rejects_garbled_file(tmp_path):
 # Pad reading
 # ------------------------------------------------------------------------------
 
-def padread_bench(path, reads, outp_shift=0.2e-3):
-    """Outputs step at 300 ns, so vd differs at the two reads."""
-    time = np.arange(0, 600.0 + STEP / 2, STEP)
-    outp = np.where(time < 300, 0.4015, 0.4100)
-    outn = np.where(time < 300, 0.3990, 0.3960)
-
-    # pad floats until 150 ns, carries outp with a 1 uV/ns droop until 300 ns, then outn
-    droop = 1e-6 * (time - 150.25)
-    pad = np.select([time < 150, time < 300], [0.0, outp + outp_shift - droop], outn - 0.1e-3)
-    write_dat(path, {"time": time * 1e-9, "v(outp)": outp, "v(outn)": outn,
-                     "v(pad)": pad, "v(read)": clock(time, reads)})
+PAD_CM     = 0.43
+READ_GAP   = 400.0                              # ns between strobes
+LAST_HOLDS = [0.3, -0.1, 0.1, -0.3]             # mV about the running offset
 
 
-@pytest.mark.parametrize("outp_shift, reading, error", [
-    (+0.2e-3, 5.75, 0.25),
-    (-0.4e-3, 5.15, 0.35),
-])
-def test_padread_known_answer(tmp_path, outp_shift, reading, error):
-    # reads fall at 200.25 ns and 450.25 ns, rising edges see a floating pad
-    padread_bench(tmp_path / "padread.dat", [(100, 200), (350, 450)], outp_shift)
+def padread_bench(path, offset=1.5e-3, frozen_vd=1.5e-3, droop=0.0, step=0.0,
+                  step_at=None, runs=12, short_from=3, reads=3, after=0):
+    """Running holds, then one frozen hold in which the pad is read.
+
+    Cycles are 100 ns, with ph2 high from 50 ns to 95 ns. short rises 20 ns
+    into cycle short_from. The ADC keeps 5 mV before input-short, then
+    0.8 mV above offset, and offset plus LAST_HOLDS over the last four
+    running holds. ph2 rises for
+    the freeze at 100 runs + 50 ns and stays high. The pad carries outp,
+    outn and outp again around strobes 400, 800 and 1200 ns into the freeze,
+    with a common mode of PAD_CM plus droop (V/ns), and plus step from
+    step_at ns into the freeze. The freeze ends 100 ns after the last
+    strobe, and after more running holds keep 9 mV.
+    """
+    freeze = 100.0 * runs + 50
+    strobes = freeze + 400 + READ_GAP * np.arange(reads)
+    release = strobes[-1] + 100
+    time = np.arange(0, release + 100.0 * after + 100 + STEP / 2, STEP)
+
+    # ADC capacitors, one value a running hold
+    later = release + 100.0 * np.arange(after + 1)
+    falls = np.concatenate([100.0 * np.arange(runs) + 95, later[:-1]]) + 0.25
+    held = np.full(runs + after, 9e-3)
+    held[:runs] = 5e-3
+    held[short_from + 1:runs] = offset + 0.8e-3
+    held[runs - 4:runs] = offset + 1e-3 * np.array(LAST_HOLDS)
+    index = np.searchsorted(falls, time, side="right") - 1
+    adc_differential = np.where(index >= 0, held[np.clip(index, 0, None)], 0.0)
+
+    # pad
+    common = PAD_CM + droop * (time - freeze)
+    if step_at is not None:
+        common = common + np.where(time < freeze + step_at, 0.0, step)
+    selected = np.zeros_like(time)
+    for number, strobe in enumerate(strobes):
+        window = (time >= strobe - 150) & (time <= strobe + 50)
+        selected[window] = +0.5 if number % 2 == 0 else -0.5
+    pad = np.where(selected != 0, common + selected * frozen_vd, 0.0)
+
+    write_dat(path, {
+        "time":        time * 1e-9,
+        "v(adcp)":     0.4 + adc_differential / 2,
+        "v(adcn)":     0.4 - adc_differential / 2,
+        "v(xdut.ph2)": clock(time, [(100.0 * k + 50, 100.0 * k + 95) for k in range(runs)]
+                             + [(freeze, release)]
+                             + [(start - 45, start) for start in later[1:]]),
+        "v(short)":    np.where(time < 100.0 * short_from + 20, 0.0, VDD),
+        "v(pad)":      pad,
+        "v(read)":     VDD - clock(time, [(strobe - 50, strobe) for strobe in strobes]),
+    })
+
+
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_padread_known_answer(tmp_path, sign):
+    padread_bench(tmp_path / "padread.dat", offset=sign * 1.5e-3, frozen_vd=sign * 1.8e-3)
     figures = measure("padread", tmp_path)
 
-    # pad at 200.25 ns is 0.4015 V + shift - 50 uV, at 450.25 ns 0.3959 V
-    assert figures["offset_mv"] == pytest.approx(5.5, abs=1e-9)
-    assert figures["reading_mv"] == pytest.approx(reading, abs=1e-9)
-    assert figures["error_mv"] == pytest.approx(error, abs=1e-9)
+    assert figures["offset_mv"] == pytest.approx(sign * 1.5, abs=1e-9)
+    assert figures["reading_mv"] == pytest.approx(sign * 1.8, abs=1e-9)
+    assert figures["error_mv"] == pytest.approx(0.3, abs=1e-9)
 
 
-def test_padread_needs_two_reads(tmp_path):
-    padread_bench(tmp_path / "padread.dat", [(100, 200), (350, 450), (500, 550)])
-    with pytest.raises(WaveformError, match=r"3 falling edges of v\(read\), exactly 2"):
+@pytest.mark.parametrize("step_at, sign", [(600, -1), (1000, +1)])
+def test_padread_cm_step_between_reads(tmp_path, step_at, sign):
+    # a CM step before the outn read lowers the reading by half, after it raises it
+    padread_bench(tmp_path / "padread.dat", step=2e-3, step_at=step_at)
+    figures = measure("padread", tmp_path)
+
+    assert figures["offset_mv"] == pytest.approx(1.5, abs=1e-9)
+    assert figures["reading_mv"] == pytest.approx(1.5 + sign * 1.0, abs=1e-9)
+    assert figures["error_mv"] == pytest.approx(1.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("droop", [+5e-6, -5e-6])
+def test_padread_cancels_linear_droop(tmp_path, droop):
+    # 5 mV/us shifts the outn read by 2 mV from either outp read
+    padread_bench(tmp_path / "padread.dat", droop=droop)
+    figures = measure("padread", tmp_path)
+    assert figures["error_mv"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_padread_ignores_holds_after_the_reads(tmp_path):
+    padread_bench(tmp_path / "padread.dat", after=6)
+    assert measure("padread", tmp_path)["offset_mv"] == pytest.approx(1.5, abs=1e-9)
+
+
+def test_padread_same_on_longer_record(tmp_path):
+    padread_bench(tmp_path / "padread.dat", runs=12)
+    figures = measure("padread", tmp_path)
+    padread_bench(tmp_path / "padread.dat", runs=40)
+    assert measure("padread", tmp_path) == pytest.approx(figures, abs=1e-9)
+
+
+@pytest.mark.parametrize("reads", [2, 4])
+def test_padread_needs_three_reads(tmp_path, reads):
+    padread_bench(tmp_path / "padread.dat", reads=reads)
+    with pytest.raises(WaveformError, match=rf"{reads} falling edges of v\(read\), exactly 3"):
+        measure("padread", tmp_path)
+
+
+def test_padread_needs_equal_spacing(tmp_path):
+    path = tmp_path / "padread.dat"
+    padread_bench(path)
+    data = np.loadtxt(path, skiprows=1)
+    time = data[:, 0] * 1e9
+    strobes = 1250 + 400 + READ_GAP * np.arange(3)
+    strobes[2] += 20
+    data[:, 6] = VDD - clock(time, [(strobe - 50, strobe) for strobe in strobes])
+    np.savetxt(path, data, fmt="%.12e", header=path.read_text().splitlines()[0], comments="")
+    with pytest.raises(WaveformError, match=r"reads are not equally spaced"):
+        measure("padread", tmp_path)
+
+
+def test_padread_needs_frozen_hold(tmp_path):
+    # with 10 running cycles the freeze starts after the strobes would end
+    path = tmp_path / "padread.dat"
+    padread_bench(path)
+    data = np.loadtxt(path, skiprows=1)
+    time = data[:, 0] * 1e9
+    data[:, 3] = clock(time, [(100.0 * k + 50, 100.0 * k + 95) for k in range(int(time[-1] / 100))])
+    np.savetxt(path, data, fmt="%.12e", header=path.read_text().splitlines()[0], comments="")
+    with pytest.raises(WaveformError, match=r"is not in a frozen hold"):
+        measure("padread", tmp_path)
+
+
+def test_padread_needs_four_running_holds(tmp_path):
+    padread_bench(tmp_path / "padread.dat", runs=12, short_from=8)
+    with pytest.raises(WaveformError, match=r"3 running holds in input-short"):
+        measure("padread", tmp_path)
+
+
+def test_padread_rejects_old_format(tmp_path):
+    shutil.copy(CASES / "padread_without_short.txt", tmp_path / "padread.dat")
+    with pytest.raises(WaveformError, match=r"missing column v\(adcp\)"):
+        measure("padread", tmp_path)
+
+
+def test_padread_rejects_garbled_file(tmp_path):
+    path = tmp_path / "padread.dat"
+    padread_bench(path)
+    lines = path.read_text().splitlines()
+    fields = lines[5].split()
+    fields[5] = "0.4x"
+    lines[5] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(WaveformError, match=r"line 6 has the non-numeric field '0.4x'"):
         measure("padread", tmp_path)
