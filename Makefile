@@ -7,7 +7,7 @@ CORE    = signoff/bhasel_core.toml
 CORNER ?= typical
 BENCHES = tone settle noise cm loop offset startup padread headroom model logic flow
 
-.PHONY: all check test signoff tables layout rtl crossings mismatch amplitude $(BENCHES)
+.PHONY: all check test signoff tables layout rtl crossings mismatch padread-mismatch amplitude $(BENCHES)
 
 all: check
 
@@ -79,6 +79,12 @@ mismatch: layout rtl
 	signoff sim $(CONFIG) cm --corner typical --samples 300 -j 4 --out build/mismatch/typical || status=1; \
 	signoff sim $(CONFIG) cm --corner fast_hot --samples 20 -j 4 --out build/mismatch/fast_hot || status=1; \
 	exit $$status
+
+# The pad reading row has no samples of its own, so a configuration that adds
+# one with samples at slow_cold carries them.
+padread-mismatch: layout rtl
+	signoff sim crossings/padread_mismatch.toml padread --corner slow_cold --samples 10 -j 2 \
+	    --out build/mismatch/padread
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -19,7 +19,7 @@ Vsn    sn     0  {vicm}
 * ------------------------------------------------------------------------------
 * Tester
 * ------------------------------------------------------------------------------
-* One tck edge at 60 ns takes the controller to SHORT_RUN_P, where the S/H
+* One tck edge at 60 ns takes the controller to SHORT_RUN, where the S/H
 * runs in input-short, and there it stays.
 Vtck   tcks   0  pwl(0 0 60n 0 60.2n {vdd})
 Vtrst  trsts  0  pwl(0 0 20n 0 20.2n {vdd})

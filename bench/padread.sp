@@ -12,8 +12,8 @@ Bhasel padread bench: input-short offset read through the mux and pad
 * ------------------------------------------------------------------------------
 * Tester timing
 * ------------------------------------------------------------------------------
-* tck edges fall 25 ns after a clk falling edge, clear of the edge on which
-* the hold synchroniser loads. The S/H runs in normal operation until
+* Each tck edge comes 25 ns after a falling clk edge, clear of the edge on
+* which the hold synchroniser loads. The S/H runs in normal operation until
 * tck_first, long enough to settle from power-up.
 .param tck_period = 400n
 .param tck_first  = 1.225u

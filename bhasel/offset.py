@@ -9,7 +9,6 @@ from bhasel.waveform import HOLD_CLOCK, HOLD_LAG, OUTPUT_COLUMNS
 
 OFFSET_HOLDS = 4                                # averaged at the end
 OFFSET_LEAST = 6
-FROZEN_RATIO = 1.5                              # ph2 pulse over the median width
 SPACING      = 1e-9                             # s, allowed inequality of the read gaps
 SHORT        = "v(short)"
 PAD          = "v(pad)"
@@ -27,20 +26,14 @@ def offset(waveform):
 # Hold pulses
 # ------------------------------------------------------------------------------
 
-def logic_threshold(waveform):
-    clock = waveform[HOLD_CLOCK]
-    return 0.5 * (clock.min() + clock.max())
-
-
 def hold_pulses(waveform):
-    """Rising and falling edges of every whole ph2 pulse, and the widest normal width."""
+    """Rising and falling edges of every whole ph2 pulse."""
     rises = waveform.edges(HOLD_CLOCK, falling=False)
     falls = waveform.edges(HOLD_CLOCK)
     falls = falls[falls > rises[0]] if rises.size else falls[:0]
     if falls.size == 0:
         raise waveform.error(f"no whole pulse of {HOLD_CLOCK}")
-    rises = rises[:falls.size]
-    return rises, falls, FROZEN_RATIO * np.median(falls - rises)
+    return rises, falls
 
 
 def running_offset(waveform, before):
@@ -49,9 +42,11 @@ def running_offset(waveform, before):
     A hold counts when input-short was already asserted as the S/H began to
     sample it, at the end of the previous hold.
     """
-    _, falls, _ = hold_pulses(waveform)
+    _, falls = hold_pulses(waveform)
+    clock = waveform[HOLD_CLOCK]
+    threshold = 0.5 * (clock.min() + clock.max())
     previous_falls = np.concatenate([[waveform.time[0]], falls[:-1]])
-    shorted = waveform.sample(waveform[SHORT], previous_falls) > logic_threshold(waveform)
+    shorted = waveform.sample(waveform[SHORT], previous_falls) > threshold
 
     times = falls + HOLD_LAG
     chosen = times[shorted & (times < before)]
@@ -66,7 +61,7 @@ def running_offset(waveform, before):
 # ------------------------------------------------------------------------------
 
 def check_reads(waveform, reads):
-    """Three equally spaced reads, each inside a hold longer than any running one."""
+    """Three equally spaced reads in one ph2 pulse, which spans a freeze."""
     if reads.size != 3:
         raise waveform.error(f"{reads.size} falling edges of {READ_CLOCK}, exactly 3 are needed")
     gaps = np.diff(reads)
@@ -74,14 +69,10 @@ def check_reads(waveform, reads):
         raise waveform.error(f"the reads are not equally spaced ({gaps[0]:.6g} s "
                              f"and {gaps[1]:.6g} s)")
 
-    _, _, widest = hold_pulses(waveform)
-    threshold = logic_threshold(waveform)
-    starts = waveform.edges(HOLD_CLOCK, falling=False)
-    for read in reads:
-        started = starts[starts < read]
-        if (waveform.sample(waveform[HOLD_CLOCK], read) < threshold or started.size == 0
-                or read - started[-1] < widest):
-            raise waveform.error(f"the read at {read:.6g} s is not in a frozen hold")
+    rises, falls = hold_pulses(waveform)
+    starts = rises[rises < reads[0]]
+    if starts.size == 0 or np.any((falls > starts[-1]) & (falls < reads[-1])):
+        raise waveform.error("the three reads do not lie in one frozen hold")
 
 
 def padread(waveform):

@@ -37,8 +37,11 @@ test_short    input      both C1 input plates take inp, input-short test
 test_hold     input      freezes the S/H in hold, synchronised to clk
 test_en       input      connects the selected node to the pad
 test_sel0/1   input      selects outp, outn, tail or tail_ref
-pad           analog     core side of the analog pad
+pad           analog     core side of the analog pad, 0 V to vdd only
 ============  =========  ==================================================
+
+The pad must stay between 0 V and vdd, because the test mux is made of lv
+transmission gates on the analog pad of a 3.3 V IO cell.
 
 3. Operation
 ============
@@ -97,7 +100,7 @@ test_sel[1:0]  output     to the S/H test_sel1 and test_sel0 pins
 =============  =========  ==================================================
 
 The controller steps on each rising tck while test_mode is high, in the
-order of the table below, and returns to IDLE after OUT_N. The decode of
+order of the table below, and returns to IDLE after OUT_P2. The decode of
 each state is registered with the state, so each output changes once a
 step, and every output is that decode ANDed with test_mode. With test_mode
 low every output is 0 whatever the registers hold, so normal operation
@@ -107,38 +110,82 @@ never depends on trst_n.
 State          short  hold  en  sel  Pad shows
 =============  =====  ====  ==  ===  ==========================================
 IDLE           0      0     0   0    nothing
-SHORT_RUN_P    1      0     0   0    nothing, the S/H samples zero
-SHORT_P        1      1     1   0    outp in input-short (offset)
-SHORT_RUN_N    1      0     0   0    nothing, the S/H samples zero
-SHORT_N        1      1     1   1    outn in input-short (offset)
+SHORT_RUN      1      0     0   0    nothing, the S/H samples zero
+SHORT_FREEZE   1      1     0   0    nothing, the S/H freezes in hold
+SHORT_SETTLE   1      1     1   0    outp, settling onto the tester's load
+SHORT_P1       1      1     1   0    outp in input-short, first read
+SHORT_N        1      1     1   1    outn in input-short
+SHORT_P2       1      1     1   0    outp in input-short, second read
 TAIL           1      1     1   2    tail
 TAIL_REF       1      1     1   3    tail_ref
-OUT_RUN_P      0      0     0   0    nothing, the S/H samples the input
-OUT_P          0      1     1   0    outp, held sample
-OUT_RUN_N      0      0     0   0    nothing, the S/H samples the input
+OUT_RUN        0      0     0   0    nothing, the S/H samples the input
+OUT_FREEZE     0      1     0   0    nothing, the S/H freezes in hold
+OUT_SETTLE     0      1     1   0    outp, settling onto the tester's load
+OUT_P1         0      1     1   0    outp, held sample, first read
 OUT_N          0      1     1   1    outn, held sample
+OUT_P2         0      1     1   0    outp, held sample, second read
 =============  =====  ====  ==  ===  ==========================================
 
 In input-short both C1 input plates take inp, so the held differential
-output is the offset. test_hold freezes the S/H in hold on a falling clk
-edge, and the mux then puts the selected node on the pad through a
-transmission gate of about 600 ohm at the slow corner. Because the S/H runs
-for one tck period before each reading, outp and outn are read after equal
-dwells in hold, and hold droop cancels from their difference.
+output is the offset. test_hold freezes the S/H in hold through a
+synchroniser of two flip-flops on the falling clk edge, so the S/H runs
+for one or two more clock periods after hold rises. Hold is therefore
+asserted one state ahead of en, and the tester's load only ever meets a
+frozen output. The mux then connects the pad to outp for one state, in
+which the charge of the tester's 10 pF settles out of the output, and
+outp, outn and outp again are read late in the three following states, all
+in the same freeze. The tester takes the offset as::
 
-The timing of the controller is given in the table below. The tester reads
-the pad late in each state, and the padread bench reads it 50 ns before the
-next tck edge with a tck period of 500 ns.
+    V_os = (V_P1 + V_P2) / 2 - V_N
 
-==========================  ============  =====================================
-Item                        Value         Note
-==========================  ============  =====================================
-tck period                  100 ns least  each state must span at least one
-                                          S/H clock period of 100 ns
-Input and output budgets    20 ns         of the period, outside the block
-Derate                      5 %           early and late, slow and fast corners
-Flip-flops                  8             hold and en share one register
-==========================  ============  =====================================
+from the pad voltages of the three reads. Because the three reads share one
+freeze, they see the same output common mode, and because they are equally
+spaced, a linear droop of the frozen hold cancels. The droop is about
+6.5 mV/us in common mode at fast_hot (padread bench, nominal circuit,
+extracted core). Note that outp and outn must not be
+read in separate freezes, because each freeze leaves the output common mode
+a few millivolts away from its running value and the CM loop needs more
+than ten clocks to return.
+
+The padread bench compares V_os with the running offset of the same
+circuit, which is the mean of outp - outn on the ADC sampler capacitors
+over the last four holds that the S/H samples in input-short before it
+freezes. Runs of the bench on the nominal circuit with the core extracted
+(`signoff sim signoff/bhasel.toml padread --samples 0` at each corner) gave
+the figures in the table below.
+
+==========  ============  ===================  ==========
+Corner      Reading (mV)  Running offset (mV)  Error (mV)
+==========  ============  ===================  ==========
+typical     -0.0017       -0.0025              0.0008
+slow_cold   +0.0012       +0.0046              0.0034
+fast_hot    +0.0347       +0.0088              0.0259
+==========  ============  ===================  ==========
+
+With the sequence started 1 us later, after 22 S/H clocks instead of 12,
+the error moved by 2 uV at slow_cold and by 0.1 uV at fast_hot. The error
+at fast_hot is the curvature of the droop across the three reads.
+
+The timing of the controller is given in the table below.
+
+==========================  ==============  ===================================
+Item                        Value           Note
+==========================  ==============  ===================================
+tck period                  400 ns          padread bench, four S/H clocks
+Synchroniser latency        100 to 200 ns   from test_hold to the frozen hold,
+                                            175 ns in the padread bench
+Read strobe                 50 ns           before the next tck edge
+Read spacing                one tck period  equal for the three reads
+Input and output budgets    20 ns           at the 100 ns period of the flow
+Derate                      5 %             early and late, slow and fast
+Flip-flops                  9               four of state, five of decode
+==========================  ==============  ===================================
+
+The padread bench places each tck edge 25 ns after a falling clk edge, so
+hold never arrives while the synchroniser loads. The tck period must stay
+longer than the synchroniser latency, so that SHORT_FREEZE ends with the
+S/H frozen. Only the 400 ns period has been simulated. The flow is timed
+at a 100 ns period, which covers every longer one.
 
 The controller goes through the stock OpenROAD flow of the PDK with
 sg13g2_stdcell (flow/, `make flow`), and its routed figures are the rows
@@ -591,3 +638,33 @@ mismatch`. The hold CM error ranged from -65.4 to -24.3 mV (sigma 10.7 mV,
 nominal -47.3 mV), and one sample of 20 lies outside the 60 mV limit. The
 locked row hold_cm_mismatch is judged at typical (worst of 20: +38.9 mV).
 The 300 samples at typical of the same target have not been run.
+
+The padread bench was run with 10 mismatch samples at slow_cold by `make
+padread-mismatch` (`signoff sim crossings/padread_mismatch.toml padread
+--corner slow_cold --samples 10`, extracted core) on the circuit and
+controller of this revision. The table below gives the reading, the
+running offset and the reading error of each sample.
+
+=========  ============  ==============  ==========
+Sample     Reading (mV)  Running offset  Error (mV)
+                         (mV)
+=========  ============  ==============  ==========
+nominal    +0.0012       +0.0046         0.0034
+1          -0.1236       -0.1266         0.0029
+2          +2.2123       +2.2125         0.0001
+3          +2.1134       +2.1416         0.0282
+4          +4.5521       +4.5460         0.0062
+5          -0.4507       -0.5042         0.0535
+6          -0.5721       -0.5504         0.0217
+7          -6.1650       -6.1013         0.0637
+8          +1.3609       +1.3126         0.0484
+9          -5.7469       -5.6313         0.1156
+10         -1.1482       -1.1098         0.0384
+=========  ============  ==============  ==========
+
+Every sample meets the 1 mV limit of the pad_reading row, and the largest
+error is 0.116 mV (sample 9). In that sample the frozen outputs differ by
+-5.755 mV while the ADC sampler capacitors hold -5.63 mV in the same
+freeze, so most of the error is the pedestal of the bench's ADC samplers
+under mismatch, which the running offset contains because it is read on
+those capacitors.

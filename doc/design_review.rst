@@ -76,11 +76,11 @@ built yet.
    * - R8
      - Hold droop at fast_hot entered a pad reading taken one tck apart.
      - medium
-     - The S/H runs again before each reading, so both outputs are read after
-       equal dwells.
+     - outp, outn and outp again are read at equal spacing in one freeze,
+       and the tester takes the offset as the mean of the outp reads less
+       the outn read, so a linear droop cancels.
      - Row pad_reading at every corner (padread bench with the pad load),
-       with the controller's own sequence co-simulated in Icarus, so each
-       reading follows one tck period of running and one of hold.
+       with the controller's own sequence co-simulated in Icarus.
    * - R9
      - A controller powered up without reset and test_mode low could hold the
        S/H.

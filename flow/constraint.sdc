@@ -2,8 +2,8 @@
 # constraint.sdc : timing constraints of the test controller
 # ==============================================================================
 
-# tck is a slow tester clock of 10 MHz at most, because each state must dwell
-# for at least one 100 ns S/H clock period before the analog blocks respond.
+# The tester steps tck at 400 ns, because a freeze state must outlast the
+# S/H's two-clock hold synchroniser. Timing at 100 ns covers that period.
 set clk_period  100
 set io_fraction 0.2
 

@@ -573,15 +573,27 @@ def test_padread_needs_equal_spacing(tmp_path):
         measure("padread", tmp_path)
 
 
+def rewrite_hold_clock(path, intervals):
+    data = np.loadtxt(path, skiprows=1)
+    data[:, 3] = clock(data[:, 0] * 1e9, intervals)
+    np.savetxt(path, data, fmt="%.12e", header=path.read_text().splitlines()[0], comments="")
+
+
 def test_padread_needs_frozen_hold(tmp_path):
-    # with 10 running cycles the freeze starts after the strobes would end
     path = tmp_path / "padread.dat"
     padread_bench(path)
-    data = np.loadtxt(path, skiprows=1)
-    time = data[:, 0] * 1e9
-    data[:, 3] = clock(time, [(100.0 * k + 50, 100.0 * k + 95) for k in range(int(time[-1] / 100))])
-    np.savetxt(path, data, fmt="%.12e", header=path.read_text().splitlines()[0], comments="")
-    with pytest.raises(WaveformError, match=r"is not in a frozen hold"):
+    rewrite_hold_clock(path, [(100.0 * k + 50, 100.0 * k + 95) for k in range(30)])
+    with pytest.raises(WaveformError, match=r"do not lie in one frozen hold"):
+        measure("padread", tmp_path)
+
+
+def test_padread_needs_one_freeze(tmp_path):
+    # the S/H runs once between the outn read and the second outp read
+    path = tmp_path / "padread.dat"
+    padread_bench(path)
+    running = [(100.0 * k + 50, 100.0 * k + 95) for k in range(12)]
+    rewrite_hold_clock(path, running + [(1250, 2110), (2150, 2800)])
+    with pytest.raises(WaveformError, match=r"do not lie in one frozen hold"):
         measure("padread", tmp_path)
 
 

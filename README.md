@@ -126,12 +126,13 @@ One bench at one corner runs as `make tone CORNER=typical` (any bench of
 signoff/bhasel.toml, the model, logic and flow benches too). `make layout`
 draws the core into build/layout/core.gds and checks LU.b and the
 wide-metal spacing rules on it, and `make tables` rebuilds the gm/ID
-tables in gmid/ from ngspice sweeps. Three targets run outside CI, and their
+tables in gmid/ from ngspice sweeps. Four targets run outside CI, and their
 results are recorded in the datasheet: `make crossings` (the loop, cm,
 startup and settle benches at ss with bcs passives at 85 C, at sf and fs,
 at fast_hot with 1.08 V, and with a fixed 10 uA iref at slow_cold and
 fast_hot), `make mismatch` (300 samples of the cm bench at typical and
-20 at fast_hot) and `make amplitude` (THD of the transistors and of the
+20 at fast_hot), `make padread-mismatch` (10 samples of the padread bench
+at slow_cold) and `make amplitude` (THD of the transistors and of the
 model against input amplitude at typical). `python3 tools/plots.py` draws
 the datasheet curves from the last sign-off run, and
 `python3 tools/results_table.py` writes its table of results into this
@@ -149,6 +150,6 @@ file and the datasheet.
 | flow/ | the controller's OpenROAD flow settings, constraints, run script and final timing |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | layout/ | the layout script of the core and the project's own rule check |
-| crossings/ | the configuration of the crossings outside CI |
+| crossings/ | the configurations of the crossings and of the padread mismatch run, outside CI |
 | tools/ | gm/ID table generator, datasheet plots and the layout pictures |
 | doc/ | datasheet, design review table and design failures |
