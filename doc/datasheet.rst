@@ -639,10 +639,10 @@ nominal -47.3 mV), and one sample of 20 lies outside the 60 mV limit. The
 locked row hold_cm_mismatch is judged at typical (worst of 20: +38.9 mV).
 The 300 samples at typical of the same target have not been run.
 
-The padread bench was run with 10 mismatch samples at slow_cold by `make
-padread-mismatch` (`signoff sim crossings/padread_mismatch.toml padread
---corner slow_cold --samples 10`, extracted core) on the circuit and
-controller of this revision. The table below gives the reading, the
+The padread bench was run once with 10 mismatch samples at slow_cold, by
+the command of `make padread-mismatch` (`signoff sim
+crossings/padread_mismatch.toml padread --corner slow_cold --samples 10`,
+extracted core), on the circuit and controller of this revision. The table below gives the reading, the
 running offset and the reading error of each sample.
 
 =========  ============  ==============  ==========

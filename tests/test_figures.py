@@ -464,15 +464,14 @@ def padread_bench(path, offset=1.5e-3, frozen_vd=1.5e-3, droop=0.0, step=0.0,
                   step_at=None, runs=12, short_from=3, reads=3, after=0):
     """Running holds, then one frozen hold in which the pad is read.
 
-    Cycles are 100 ns, with ph2 high from 50 ns to 95 ns. short rises 20 ns
-    into cycle short_from. The ADC keeps 5 mV before input-short, then
-    0.8 mV above offset, and offset plus LAST_HOLDS over the last four
-    running holds. ph2 rises for
-    the freeze at 100 runs + 50 ns and stays high. The pad carries outp,
-    outn and outp again around strobes 400, 800 and 1200 ns into the freeze,
-    with a common mode of PAD_CM plus droop (V/ns), and plus step from
-    step_at ns into the freeze. The freeze ends 100 ns after the last
-    strobe, and after more running holds keep 9 mV.
+    Cycles are 100 ns, with ph2 high from 50 ns to 95 ns, and short rises
+    20 ns into cycle short_from. The ADC keeps 5 mV before input-short,
+    offset + 0.8 mV after it, and offset plus LAST_HOLDS over the last four
+    running holds. ph2 rises for the freeze at 100 runs + 50 ns. The pad
+    carries outp, outn and outp again around strobes 400, 800 and 1200 ns
+    into the freeze, at a common mode of PAD_CM plus droop (V/ns), and plus
+    step from step_at ns into the freeze. The freeze ends 100 ns after the
+    last strobe, and the after running holds that follow keep 9 mV.
     """
     freeze = 100.0 * runs + 50
     strobes = freeze + 400 + READ_GAP * np.arange(reads)
