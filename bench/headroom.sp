@@ -34,7 +34,7 @@ Vph2b  ph2b   0  0
 * as the CMFB does over many cycles. Its tanh bounds vcmfb, because an
 * unbounded servo lands on a gate-leakage solution far below ground.
 Xbias  vdd 0 iref vbp vbnc vcmb v2                                   bias
-Xota   vdd 0 gp gn outp outn tail vcmfb vcmb vbp iref vbnc v2        ota
+Xota   vdd 0 gp gn outp outn tail vcmfb vcmb vbp iref vbnc v2 vdd    ota
 Xcmfb  vdd 0 tail vcmfbc vcmb vbp ph1 ph1b ph2 ph2b tail_ref         cmfb
 Egp    gp     0  vol='vgcm + 0.5*(v(outp) - v(outn))'
 Egn    gn     0  vol='vgcm - 0.5*(v(outp) - v(outn))'

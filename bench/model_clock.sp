@@ -30,8 +30,8 @@ Vv2    v2     0  0.4
 * ------------------------------------------------------------------------------
 * Blocks
 * ------------------------------------------------------------------------------
-Xclk   vdd 0 clk hold ph1 ph1e ph2 ph1b ph2b                  clkgen
-Xsw    vdd 0 inp inn gp gn outp outn v2 ph1 ph1e ph2 short  switches
+Xclk   vdd 0 clk hold ph1 ph1e ph2 ph1b ph2b pr prb ph2d                  clkgen
+Xsw    vdd 0 inp inn gp gn outp outn v2 ph1 ph1e ph2 short ph2d pr  switches
 Rgp    gp     0  1meg
 Rgn    gn     0  1meg
 

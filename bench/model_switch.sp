@@ -24,6 +24,8 @@ Xph1   ph1    phs   vdrv 0 sg13g2_buf_4
 Xph1e  ph1e   phs   vdrv 0 sg13g2_buf_4
 Xph2   ph2    low   vdrv 0 sg13g2_buf_4
 Xshort short  low   vdrv 0 sg13g2_buf_1
+Xph2d  ph2d   low   vdrv 0 sg13g2_buf_1
+Xpr    pr     low   vdrv 0 sg13g2_buf_1
 
 * ------------------------------------------------------------------------------
 * Switch network
@@ -32,7 +34,7 @@ Vinp   inp    0  {vin}
 Vinn   inn    0  {vin}
 Vout   out    0  0.4
 Vv2    v2     0  0.4
-Xsw    vdd 0 inp inn gp gn out out v2 ph1 ph1e ph2 short switches
+Xsw    vdd 0 inp inn gp gn out out v2 ph1 ph1e ph2 short ph2d pr switches
 Rgp    gp     0  1meg
 Rgn    gn     0  1meg
 Itest  xsw.ap 0  0

@@ -13,6 +13,7 @@ from bhasel.noise import NoiseError, noise
 from bhasel.offset import PADREAD_COLUMNS, offset, padread
 from bhasel.settle import COLUMNS as SETTLE_COLUMNS, settle
 from bhasel.spectrum import tone
+from bhasel.sumnode import COLUMNS as SUMNODE_COLUMNS, sumnode
 from bhasel.waveform import OUTPUT_COLUMNS, WaveformError, read_waveform
 
 # bench: (files, columns, measurement)
@@ -23,6 +24,7 @@ BENCHES = {
     "cm":      (("cm.dat",),                             OUTPUT_COLUMNS,  cm),
     "startup": (("startup_vdd.dat", "startup_vss.dat"),  OUTPUT_COLUMNS,  startup),
     "padread": (("padread.dat",),                        PADREAD_COLUMNS, padread),
+    "sumnode": (("sumnode.dat",),                        SUMNODE_COLUMNS, sumnode),
 }
 
 

@@ -2,7 +2,7 @@
 * clkgen.spice : non-overlapping phase generator with synchronised hold
 * ==============================================================================
 
-.subckt clkgen vdd vss clk hold ph1 ph1e ph2 ph1b ph2b
+.subckt clkgen vdd vss clk hold ph1 ph1e ph2 ph1b ph2b pr prb ph2d
 
 * ------------------------------------------------------------------------------
 * Hold synchroniser
@@ -73,6 +73,33 @@ Xdrv2   ph2     p2n                  vdd vss sg13g2_inv_16          $ 400 fF swi
 Xdrv2b  ph2b    p2                   vdd vss sg13g2_inv_2           $ 50 fF
 
 * ------------------------------------------------------------------------------
+* Output pre-reset and late input-plate short
+* ------------------------------------------------------------------------------
+* ph1offd is ph1off about 5 ns late. pr is high from the ph2 falling edge,
+* sensed after the non-overlap delay, until ph1offd falls about 5 ns into
+* ph1, so the outputs are still clamped when S4 and S5 close. It cannot rise
+* while ph2 is held high in a frozen hold. ph2d is ph2 less its first
+* nanoseconds, for the full-width S7.
+Xlate1  late1   ph1off               vdd vss sg13g2_dlygate4sd3_1
+Xlate2  late2   late1                vdd vss sg13g2_dlygate4sd3_1
+Xlate3  late3   late2                vdd vss sg13g2_dlygate4sd3_1
+Xlate4  late4   late3                vdd vss sg13g2_dlygate4sd3_1
+Xlate5  late5   late4                vdd vss sg13g2_dlygate4sd3_1
+Xlate6  late6   late5                vdd vss sg13g2_dlygate4sd3_1
+Xlate7  late7   late6                vdd vss sg13g2_dlygate4sd3_1
+Xlate8  late8   late7                vdd vss sg13g2_dlygate4sd3_1
+Xlate9  late9   late8                vdd vss sg13g2_dlygate4sd3_1
+Xlate10 late10  late9                vdd vss sg13g2_dlygate4sd3_1
+Xlate11 late11  late10               vdd vss sg13g2_dlygate4sd3_1
+Xlate12 late12  late11               vdd vss sg13g2_dlygate4sd3_1
+Xlate13 ph1offd late12               vdd vss sg13g2_dlygate4sd3_1
+Xprn    prn     ph2dly  ph1offd      vdd vss sg13g2_nand2_1
+Xdrvpr  pr      prn                  vdd vss sg13g2_inv_4           $ 60 fF of clamp gates
+Xdrvprb prb     prn                  vdd vss sg13g2_buf_4           $ 50 fF of Miller clamp gate in the core
+Xp2dn   p2db    ph2     ph1offd      vdd vss sg13g2_nand2_1
+Xdrv2d  ph2d    p2db                 vdd vss sg13g2_inv_2           $ 20 fF, the full-width S7
+
+* ------------------------------------------------------------------------------
 * Wire estimates
 * ------------------------------------------------------------------------------
 Cwhi    holdin  vss 2f
@@ -108,5 +135,23 @@ Cwph1e  ph1e    vss 5f
 Cwph2   ph2     vss 10f
 Cwph1b  ph1b    vss 3f
 Cwph2b  ph2b    vss 3f
+Cwlt1   late1   vss 1f
+Cwlt2   late2   vss 1f
+Cwlt3   late3   vss 1f
+Cwlt4   late4   vss 1f
+Cwlt5   late5   vss 1f
+Cwlt6   late6   vss 1f
+Cwlt7   late7   vss 1f
+Cwlt8   late8   vss 1f
+Cwlt9   late9   vss 1f
+Cwlt10  late10  vss 1f
+Cwlt11  late11  vss 1f
+Cwlt12  late12  vss 1f
+Cwlt13  ph1offd vss 1f
+Cwprn   prn     vss 1f
+Cwpr    pr      vss 10f
+Cwprb   prb     vss 10f
+Cwp2db  p2db    vss 1f
+Cwph2d  ph2d    vss 3f
 
 .ends clkgen

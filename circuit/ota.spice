@@ -5,7 +5,7 @@
 * the inverting input for outp. The switch network closes each output back
 * onto its own virtual ground.
 
-.subckt ota vdd vss gp gn outp outn tail vcmfb vcmb vbp vbn vbnc v2
+.subckt ota vdd vss gp gn outp outn tail vcmfb vcmb vbp vbn vbnc v2 prb
 
 * ------------------------------------------------------------------------------
 * Input pair and tail
@@ -74,5 +74,14 @@ XCcp  op   zp   cap_cmim w=51.6u l=51.6u                    $ Cc 4 pF, hold cros
 XCcn  on   zn   cap_cmim w=51.6u l=51.6u
 XRzp  zp   outp vss rppd w=2u l=5.4u                        $ Rz places the zero on the output pole
 XRzn  zn   outn vss rppd w=2u l=5.4u
+
+* ------------------------------------------------------------------------------
+* Miller node pre-reset
+* ------------------------------------------------------------------------------
+* While the switch network shorts the outputs at the start of reset, this
+* switch shorts op and on, so Cc loses its held differential charge with
+* them. With the outputs alone shorted, Cc kept the held sample and pushed
+* the outputs back apart as soon as the short opened.
+XSop  op   prb  on   vdd sg13_lv_pmos w=20u l=0.13u ng=2        $ PMOS, op and on sit 0.5 V to 0.7 V
 
 .ends ota

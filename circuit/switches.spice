@@ -5,7 +5,7 @@
 * top plate on the virtual-ground side, because the bottom plate carries the
 * larger parasitic to the substrate.
 
-.subckt switches vdd vss inp inn gp gn outp outn v2 ph1 ph1e ph2 short
+.subckt switches vdd vss inp inn gp gn outp outn v2 ph1 ph1e ph2 short ph2d pr
 
 * ------------------------------------------------------------------------------
 * Capacitors
@@ -37,6 +37,7 @@ XS1p  ap   ph1p     inp  vss sg13_lv_nmos w=180u l=0.13u ng=18   $ 15 ohm at a 0
 XS1n  an   ph1n     inn  vss sg13_lv_nmos w=180u l=0.13u ng=18
 XS1s  an   ph1short inp  vss sg13_lv_nmos w=180u l=0.13u ng=18   $ same as S1, so an settles like ap
 XS1d  ap   vss      inn  vss sg13_lv_nmos w=180u l=0.13u ng=18   $ off dummy of S1s, so inp and inn, ap and an see equal loads
+
 XS2p  bp   ph1e     vss  vss sg13_lv_nmos w=1u   l=0.13u ng=1    $ 1 kohm at slow, 4 ns on C1
 XS2n  bn   ph1e     vss  vss sg13_lv_nmos w=1u   l=0.13u ng=1
 XS3p  fp   ph1e     vss  vss sg13_lv_nmos w=1u   l=0.13u ng=1    $ 1 kohm at slow, 4 ns on Cf
@@ -56,11 +57,41 @@ XS6p  bp   ph2      gp   vss sg13_lv_nmos w=10u  l=0.13u ng=2    $ 110 ohm or le
 XS6n  bn   ph2      gn   vss sg13_lv_nmos w=10u  l=0.13u ng=2
 XS8p  fp   ph2      gp   vss sg13_lv_nmos w=10u  l=0.13u ng=2    $ 110 ohm or less within 0.1 V of vss
 XS8n  fn   ph2      gn   vss sg13_lv_nmos w=10u  l=0.13u ng=2
-XS7   ap   ph2      an   vss sg13_lv_nmos w=10u  l=0.13u ng=2    $ 120 ohm at the 0.15 V input CM
+* S7 closes in two steps. The narrow S7w meets the two C1 input plates
+* through about 2 kohm, a 4 ns time constant that the opamp can follow, and
+* the full-width S7 takes over once ph2d rises. A single fast S7 moved each
+* input plate by up to 0.2 V at once and took the summing node of the low
+* half to -0.18 V.
+XS7w  ap   ph2      an   vss sg13_lv_nmos w=1u   l=0.5u ng=1     $ 2.2 kohm at the 0.15 V input CM
+XS7   ap   ph2d     an   vss sg13_lv_nmos w=10u  l=0.13u ng=2    $ 120 ohm at the 0.15 V input CM
 XS9p  pp   ph2      v2   vss sg13_lv_nmos w=20u  l=0.13u ng=2    $ 200 ohm at 0.4 V, 3 ns on C2 with S10
 XS9n  pn   ph2      v2   vss sg13_lv_nmos w=20u  l=0.13u ng=2
 XS10p qp   ph2      vss  vss sg13_lv_nmos w=5u   l=0.13u ng=1    $ 170 ohm near vss
 XS10n qn   ph2      vss  vss sg13_lv_nmos w=5u   l=0.13u ng=1
+
+* ------------------------------------------------------------------------------
+* Output pre-reset
+* ------------------------------------------------------------------------------
+* pr shorts the outputs from the end of hold until S4 and S5 have closed,
+* while the core shorts its Miller nodes, so C2 meets an output that already
+* sits at the output CM. Joined to the held sample instead, C2 took the
+* summing node to -0.17 V, and the off switches on it stored a cubic of the
+* last sample in the reset level. The switch sees 0.2 V to 0.6 V as it
+* closes, above the 0.4 V of the other NMOS switches, because the outputs
+* themselves are what it joins.
+XSpr  outp pr       outn vss sg13_lv_nmos w=20u  l=0.13u ng=2    $ 200 ohm at 0.4 V, slow corner
+
+* ------------------------------------------------------------------------------
+* Charge dummies
+* ------------------------------------------------------------------------------
+* S6 and S8 release their channel charge onto the floating summing node when
+* ph2 falls. A shorted dummy of half their width takes it back. Its gate is
+* ph2 inverted at the switch gates, so the dummy turns on only after S6 and S8
+* are off and turns off only after they are on, when its own charge spreads
+* over the bottom plates.
+XIdg  gdum ph2               vdd vss sg13g2_inv_4
+XDgp  gp   gdum     gp   vss sg13_lv_nmos w=10u  l=0.13u ng=2
+XDgn  gn   gdum     gn   vss sg13_lv_nmos w=10u  l=0.13u ng=2
 
 * ------------------------------------------------------------------------------
 * Wire estimates
@@ -77,5 +108,6 @@ Cwpp  pp   vss 5f
 Cwpn  pn   vss 5f
 Cwgp  gp   vss 5f
 Cwgn  gn   vss 5f
+Cwgd  gdum vss 3f
 
 .ends switches

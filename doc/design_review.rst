@@ -419,3 +419,155 @@ below.
 The reviewer also found the charge injection of the refresh switch under
 1 mV, and the droop of the floating gate in a frozen hold harmless. Both
 points no longer apply to the keeper.
+
+8. Review of the built brief
+============================
+
+The whole built circuit was read again as netlists and waveforms: a
+clean-clone sign-off run, the padread bench at the three corners, the
+startup deck with 24, 40 and 80 holds, long startup runs with the summing
+nodes saved, the tone deck at fast_hot with current probes on every
+summing-node switch and single-cause copies, and the noise deck at
+slow_cold, 85 C with every device's contribution grouped. The findings, the
+fix built for each and the test that covers it are given in the table
+below. R24, R26 and R28 belong to the noise and CM-injection revision and
+to the redrawn core, which are not built yet, and name those as their test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R21
+     - The pad read 0.49, 24.9 and -1.34 mV at typical, slow_cold and
+       fast_hot against a running offset under 0.01 mV, while the bench
+       compared the pad with the outputs at its own strobes and passed.
+       outp and outn were read in two freezes at different output CM, and
+       en rose while the synchroniser still let the S/H run.
+     - high
+     - The controller asserts hold one state before en, lets the pad settle
+       on outp for one state, then reads outp, outn and outp again in one
+       freeze. The tester takes the mean of the outp reads less the outn
+       read. The bench judges that reading against the running input-short
+       offset held by the ADC sampler.
+     - Row pad_reading at every corner; measurement tests with a known CM
+       step between the reads; make padread-mismatch (10 samples at
+       slow_cold, datasheet section 8).
+   * - R22
+     - The start-up count moved with the record (10, 11 and 10 cycles with
+       24, 40 and 80 holds at typical), and V2 was 388 mV at cycle 10 at
+       slow_cold.
+     - high
+     - See section 9 and the startup rows.
+     - Rows startup and startup_level at every corner.
+   * - R23
+     - When ph1 rose, S4 joined C2's bottom plate at V2 to an output still
+       at its held value, and the low half's summing node fell to -174 mV
+       for about 10 ns. S6, S8 and S10 then stored a cubic of the last
+       sample in the reset level (THD -61.9 dBc at fast_hot).
+     - high
+     - A pre-reset shorts the outputs, and inside the core the Miller nodes
+       op and on, from the end of hold until a few nanoseconds into ph1, so
+       S4 meets an output that already sits at the output CM and Cc holds no
+       differential charge to push the outputs apart again. Charge dummies
+       on gp and gn take back the charge of S6 and S8 at turn-off.
+     - Rows sumnode_reset and sumnode_hold at every corner, with the
+       planted fault pre_reset_stuck_low; row thd at every corner.
+   * - R24
+     - The noise estimate is bound by the architecture (PMOS injector
+       mirror, Rz, hold switches), not by pair gm.
+     - high
+     - Not built in this revision.
+     - Row noise, still pending.
+   * - R25
+     - The output sink M8 is in triode at the low hold extreme at
+       fast_hot, and the headroom row checked zero differential only.
+     - medium
+     - See the headroom rows.
+     - Row headroom over the swing.
+   * - R26
+     - The replica is a separate block beside the input pair, and tail and
+       vcmfb are long unshielded rails.
+     - medium
+     - Not built in this revision.
+     - The redrawn core, not built.
+   * - R27
+     - The CMFB switches are transmission gates at 0.55 to 0.85 V, and S4
+       sees about 0.45 V at slow_cold.
+     - medium
+     - The transmission gates stay. NMOS-only switches clipped vcmfb near
+       0.75 V and latched the CM loop at a rail (Bhasel design failures,
+       section 1.3), and a PMOS alone has no overdrive at the 0.55 V tail at
+       slow_cold. The deviation is stated in the datasheet.
+     - Rows startup and headroom at every corner.
+   * - R28
+     - The hold CM spans +52 to -46 mV over the corners, and a mismatch run
+       at fast_hot reached -65 mV.
+     - medium
+     - Not built in this revision (fold replica for the injection).
+     - cm_spread, still pending.
+   * - R29
+     - The settling figure was mostly the droop of the frozen long hold.
+     - low
+     - See the settle bench.
+     - Row settling.
+   * - R30
+     - The mux's lv transmission gates sit on the analog pad of a 3.3 V IO
+       cell.
+     - low
+     - The pin table limits the pad to 0 V to vdd.
+     - Datasheet pin table.
+
+The review of the second revision of the plan added five findings. The
+table below gives them with their state in this revision.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R31
+     - A larger C2 and a pre-reset to V2 slow V2 at start-up; NMOS
+       injectors give little pull-up from a start at vss.
+     - high
+     - The pre-reset is differential (outp to outn and op to on), so it
+       never loads V2. The larger C2 and the NMOS injectors are not built.
+     - Rows startup and startup_level.
+   * - R32
+     - The first-stage noise targets cost reset slew and power.
+     - high
+     - Not built in this revision.
+     - Row noise, pending.
+   * - R33
+     - A smaller Rz cannot take its noise term below about 2e3 uV2.
+     - high
+     - Not built in this revision.
+     - Row noise, pending.
+   * - R34
+     - The pre-reset's time comes out of a phase, it must not overlap the
+       ADC sampler's closing, and a one-shot keyed on clk would fire in a
+       frozen hold.
+     - medium
+     - pr is made from the gated phases (ph2 sensed low, and ph1 not yet
+       5 ns old), so it cannot fire while ph2 is held. It overlaps the first
+       nanoseconds of ph1 instead of lengthening the gap, so no phase is
+       shortened. The timing table is in the datasheet.
+     - Rows thd and settling (read on the ADC capacitor); padread in the
+       frozen hold.
+   * - R35
+     - A single 0.1 V limit cannot hold at the start of hold.
+     - medium
+     - One row for each phase change, each limit derived from the charge
+       of the off switches on that node at fast_hot (written beside the rows
+       in the sign-off configuration). S7 closes in two steps, a narrow
+       device first, so the input plates move at a pace that the opamp
+       follows.
+     - Rows sumnode_reset and sumnode_hold at every corner.

@@ -49,6 +49,7 @@ MOS = [
     ("XS3p",  "pmos", "sb",       "ph1b",  "vcmfb",    4,     0.13, 1),
     ("XS4n",  "nmos", "sb",       "ph2",   "vcmb",     2,     0.13, 1),
     ("XS4p",  "pmos", "sb",       "ph2b",  "vcmb",     4,     0.13, 1),
+    ("XSop",  "pmos", "op",       "prb",   "on",       20,    0.13, 2),
 ]
 
 #          name     top     bottom   w = l
@@ -68,7 +69,7 @@ RESISTORS = [
 ]
 
 PORTS = ["vdd", "vss", "gp", "gn", "outp", "outn", "tail", "tail_ref", "vcmb", "vbp",
-         "vbn", "vbnc", "v2", "ph1", "ph1b", "ph2", "ph2b"]
+         "vbn", "vbnc", "v2", "ph1", "ph1b", "ph2", "ph2b", "prb"]
 
 # ------------------------------------------------------------------------------
 # Floorplan
@@ -78,7 +79,7 @@ PORTS = ["vdd", "vss", "gp", "gn", "outp", "outn", "tail", "tail_ref", "vcmb", "
 # the channel, reached by Metal3 straps from the PMOS row and Metal5 straps
 # from the NMOS row, so no two straps ever cross.
 PMOS_ROW = ["XM7p", "XM6p", "XM4p", "XMkp", "pair", "replica", "XMr0", "XMr1", "XM0",
-            "XMkn", "XM4n", "XM6n", "XM7n", "XMd", "XMdd", "XS1p", "XS2p", "XS3p", "XS4p"]
+            "XMkn", "XM4n", "XM6n", "XM7n", "XMd", "XMdd", "XS1p", "XS2p", "XS3p", "XS4p", "XSop"]
 NMOS_ROW = ["XM8p", "XM3p", "XM5p", "XRzp", "XMjt", "XMja", "XMjb", "XMrd", "XM5n", "XM3n",
             "XM8n", "XRzn", "XS1n", "XS2n", "XS3n", "XS4n", "XMbp", "XMbn", "XCcp", "XCcn", "XCbp", "XCbn", "XCcm", "XCs"]
 
