@@ -6,14 +6,16 @@ Bhasel startup bench: power-up with the outputs held at either rail
 
 * Every node starts at zero, the CMFB capacitors, V2 and C2 included. The
 * supplies ramp within the first hold, so counting holds from the start of
-* the file counts from supply-valid, at most one cycle early.
+* the file counts from supply-valid, at most one cycle early. Each rail
+* gets 96 holds, because the count is read against the settled CM of the
+* last 64 and the measurement refuses fewer than 80.
 .param vstart = 0
 .param tramp  = 50n
 .param fin    = {31/64*fs}
 .param ampl   = 0.2
 .param vicm   = 0.15
 .param rail   = 1
-.csparam tstop  = 2.4u
+.csparam tstop  = 9.6u
 
 * ------------------------------------------------------------------------------
 * Input tone and test controls
@@ -37,17 +39,20 @@ Sclp   outp   railv relc 0 clamp
 Scln   outn   railv relc 0 clamp
 .model clamp sw vt=0.5 vh=0.1 ron=10 roff=1e12
 
-.save v(adcp) v(adcn) v(xdut.ph2)
+.save v(adcp) v(adcn) v(xdut.ph2) v(xdut.v2)
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 0.1n $&tstop 0 0.2n uic
-wrdata startup_vdd.dat v(adcp) v(adcn) v(xdut.ph2)
+* A 0.5 ns step limit gave the same counts and V2 at cycle 10 as 0.2 ns at
+* typical, with hold CMs within 0.7 mV from hold 6 on and 0.2 mV from hold
+* 10 on, in 12 minutes against 16 (runs of this deck, schematic core).
+tran 0.1n $&tstop 0 0.5n uic
+wrdata startup_vdd.dat v(adcp) v(adcn) v(xdut.ph2) v(xdut.v2)
 alterparam rail = 0
 reset
-tran 0.1n $&tstop 0 0.2n uic
-wrdata startup_vss.dat v(adcp) v(adcn) v(xdut.ph2)
+tran 0.1n $&tstop 0 0.5n uic
+wrdata startup_vss.dat v(adcp) v(adcn) v(xdut.ph2) v(xdut.v2)
 .endc
 .end

@@ -1,16 +1,32 @@
 # ==============================================================================
 # commonmode.py : hold common mode and start-up settling
 # ==============================================================================
-"""Common-mode error of the hold samples and cycles to settle after power-up."""
+"""Common-mode error of the hold samples and cycles to settle after power-up.
+
+The settled hold CM is not one value. It moves with the held sample, and the
+coherent 31/64 fs tone repeats its samples every 64 holds, so the settled
+value of each hold is read at the same position of the pattern in the last
+64 holds of the record. A CM still drifting by more than the band over one
+pattern counts late, and the measurement raises when the count comes too
+close to the settled window for the record to show it.
+"""
 
 import numpy as np
+
+from bhasel.waveform import OUTPUT_COLUMNS
 
 DESIGN_CM      = 0.40                           # V
 STARTUP_HOLDS  = 10                             # the start-up row allows ten cycles
 CM_LEAST       = STARTUP_HOLDS + 10
-FINAL_WINDOW   = 12                             # holds averaged for the final value
-STARTUP_LEAST  = STARTUP_HOLDS + FINAL_WINDOW
-STARTUP_BAND   = 10e-3                          # V, around the final value
+
+PATTERN        = 64                             # holds, one period of the tone's samples
+STARTUP_LEAST  = PATTERN + 16
+STARTUP_GUARD  = 5                              # holds in band between the count and the window
+STARTUP_BAND   = 10e-3                          # V, around the settled value
+V2_CYCLES      = (3, 10)
+
+V2             = "v(xdut.v2)"
+STARTUP_COLUMNS = OUTPUT_COLUMNS + (V2,)
 
 
 def hold_common_mode(waveform, least):
@@ -27,35 +43,53 @@ def cm(waveform):
     }
 
 
-def final_value(values, window=FINAL_WINDOW):
-    """Mean hold CM over the last window holds.
-
-    The hold CM moves with the sign of the held sample, and the tone's signs
-    nearly alternate, so an even window holds as many of each and the mean
-    does not depend on which hold is last.
-    """
-    return float(np.mean(values[-window:]))
+def settled_reference(values, period=PATTERN):
+    """Value of the last period at the pattern position of every hold."""
+    first = values.size - period
+    return values[first + (np.arange(values.size) - first) % period]
 
 
-def settling_cycles(values, final, band=STARTUP_BAND):
-    """Smallest 1-based k with values k .. last all within band of final."""
-    outside = np.flatnonzero(np.abs(values - final) > band)
+def settling_cycles(values, band=STARTUP_BAND, period=PATTERN):
+    """Smallest 1-based k with holds k .. last all within band of their settled value."""
+    outside = np.flatnonzero(np.abs(values - settled_reference(values, period)) > band)
     return int(outside[-1]) + 2 if outside.size else 1
 
 
-def startup(vdd_waveform, vss_waveform):
-    figures = {}
-    for rail, waveform in (("vdd", vdd_waveform), ("vss", vss_waveform)):
-        values = hold_common_mode(waveform, STARTUP_LEAST)
-        final = final_value(values)
-        figures[rail] = (settling_cycles(values, final), 1e3 * (final - DESIGN_CM))
+def startup_rail(waveform):
+    times = waveform.hold_times(STARTUP_LEAST)
+    values = waveform.sample(waveform.common_mode(), times)
+    cycles = settling_cycles(values)
 
-    (cycles_vdd, final_vdd), (cycles_vss, final_vss) = figures["vdd"], figures["vss"]
-    return {
-        "cycles":             max(cycles_vdd, cycles_vss),
-        "cycles_vdd":         cycles_vdd,
-        "cycles_vss":         cycles_vss,
-        "final_cm_error_mv":  max(final_vdd, final_vss, key=abs),
-        "final_cm_vdd_mv":    final_vdd,
-        "final_cm_vss_mv":    final_vss,
+    # a count inside the guard leaves too few holds compared with the window
+    window = values.size - PATTERN + 1
+    if cycles > window - STARTUP_GUARD:
+        raise waveform.error(
+            f"the hold CM stays within {1e3 * STARTUP_BAND:.0f} mV only from hold {cycles}, "
+            f"and the settled window of the {values.size}-hold record starts at hold {window}, "
+            f"so the record cannot show the count (at least {STARTUP_GUARD} holds are needed "
+            f"between them)")
+
+    v2 = waveform.sample(waveform[V2], times)
+    figures = {"cycles": cycles, "final_cm_mv": 1e3 * (np.mean(values[-PATTERN:]) - DESIGN_CM)}
+    for cycle in V2_CYCLES:
+        figures[f"v2_cycle{cycle}_mv"] = 1e3 * v2[cycle - 1]
+    figures["v2_final_mv"] = 1e3 * np.mean(v2[-PATTERN:])
+    return figures
+
+
+def startup(vdd_waveform, vss_waveform):
+    rails = {"vdd": startup_rail(vdd_waveform), "vss": startup_rail(vss_waveform)}
+
+    figures = {
+        "cycles":            max(rail["cycles"] for rail in rails.values()),
+        "final_cm_error_mv": max((rail["final_cm_mv"] for rail in rails.values()), key=abs),
     }
+    for name, rail in rails.items():
+        figures[f"cycles_{name}"] = rail["cycles"]
+    for name, rail in rails.items():
+        figures[f"final_cm_{name}_mv"] = rail["final_cm_mv"]
+    for name, rail in rails.items():
+        for cycle in V2_CYCLES:
+            figures[f"v2_cycle{cycle}_{name}_mv"] = rail[f"v2_cycle{cycle}_mv"]
+        figures[f"v2_final_{name}_mv"] = rail["v2_final_mv"]
+    return figures

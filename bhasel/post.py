@@ -8,7 +8,7 @@ import os
 import sys
 from pathlib import Path
 
-from bhasel.commonmode import cm, startup
+from bhasel.commonmode import STARTUP_COLUMNS, cm, startup
 from bhasel.noise import NoiseError, noise
 from bhasel.offset import PADREAD_COLUMNS, offset, padread
 from bhasel.settle import COLUMNS as SETTLE_COLUMNS, settle
@@ -21,7 +21,7 @@ BENCHES = {
     "settle":  (("settle.dat",),                         SETTLE_COLUMNS,  settle),
     "offset":  (("offset.dat",),                         OUTPUT_COLUMNS,  offset),
     "cm":      (("cm.dat",),                             OUTPUT_COLUMNS,  cm),
-    "startup": (("startup_vdd.dat", "startup_vss.dat"),  OUTPUT_COLUMNS,  startup),
+    "startup": (("startup_vdd.dat", "startup_vss.dat"),  STARTUP_COLUMNS, startup),
     "padread": (("padread.dat",),                        PADREAD_COLUMNS, padread),
 }
 

@@ -74,11 +74,43 @@ XMns  cms  vcmb vss  vss sg13_lv_nmos w=1u    l=1u         $ triode, holds the i
 * ------------------------------------------------------------------------------
 * V2 level shift
 * ------------------------------------------------------------------------------
-* V2 is two tail units across rppd, so it is a ratio of resistors. The
-* 50 uA into 8 kohm charges both C2 and the decoupling in a few cycles.
+* V2 is two tail units across rppd, so it is a ratio of resistors. Both C2
+* join V2 only in ph2, and the 50 uA leg alone took about 20 cycles to
+* charge them at slow_cold.
 XMp4  v2   vbp  vdd  vdd sg13_lv_pmos w=19u   l=1u ng=2    $ two tail units, 50 uA
 XR2   v2   vss  vss  rppd w=1u l=29.6u                      $ 8 kohm for 0.40 V
 XC2d  v2   vss  cap_cmim w=36.5u l=36.5u                    $ 2 pF decoupling
+
+* V2 boost
+* A replica of the V2 leg at 1/40 gives the two thresholds of a comparator
+* with hysteresis. A pull-up into V2 turns on when V2 falls below about
+* 85 % of its level and off above about 96 %, so it only fires while the
+* C2 pair is still far from its charge. The dips that ph2 leaves on V2 in
+* normal operation stay above 95 %. Idle, the boost draws 2.3 uA (tone
+* bench, typical). An extra tail while the boost is on keeps its turn-off
+* within about 5 ns, which bounds the overshoot.
+XMr0  v2r  vbp  r1   vdd sg13_lv_pmos w=2.375u l=1u        $ five quarter tail units in series, 1.25 uA
+XMr1  r1   vbp  r2   vdd sg13_lv_pmos w=2.375u l=1u
+XMr2  r2   vbp  r3   vdd sg13_lv_pmos w=2.375u l=1u
+XMr3  r3   vbp  r4   vdd sg13_lv_pmos w=2.375u l=1u
+XMr4  r4   vbp  vdd  vdd sg13_lv_pmos w=2.375u l=1u
+XRra  v2r  v2hi vss  rppd w=0.5u l=22.9u                    $ 40 times R2 less 3 %, as the stack gives 3 % more than 1/40
+XRrb  v2hi v2lo vss  rppd w=0.5u l=46.1u                    $ upper threshold, 96 % of V2
+XRrc  v2lo vss  vss  rppd w=0.5u l=510.3u                   $ lower threshold, 85 % of V2
+XMct  cs   vbp  vdd  vdd sg13_lv_pmos w=0.5u  l=2u         $ standing tail, about 1 uA
+XMcx  cx   vbp  vdd  vdd sg13_lv_pmos w=8u    l=1u         $ extra tail while the boost is on
+XMcs  cs   boostb cx vdd sg13_lv_pmos w=2u    l=0.13u
+XMca  ca   v2   cs   vdd sg13_lv_pmos w=4u    l=0.5u
+XMcb  cb   ref  cs   vdd sg13_lv_pmos w=4u    l=0.5u
+XMmb  cb   cb   vss  vss sg13_lv_nmos w=1u    l=1u
+XMma  ca   cb   vss  vss sg13_lv_nmos w=1u    l=1u
+XMd   d    ca   vss  vss sg13_lv_nmos w=2u    l=0.13u
+XMu   d    vss  vdd  vdd sg13_lv_pmos w=0.3u  l=1u         $ weak pull-up, holds the boost off while the bias ramps
+Xbi1  on   d                  vdd vss sg13g2_inv_1
+Xbi2  boostb on               vdd vss sg13g2_inv_1
+XMsh  ref  on     v2hi vss sg13_lv_nmos w=1u  l=0.13u
+XMsl  ref  boostb v2lo vss sg13_lv_nmos w=1u  l=0.13u
+XMb   v2   boostb vdd  vdd sg13_lv_pmos w=4u    l=1u         $ 75 uA at slow_cold, 140 uA at fast_hot, V2 at 0.3 V
 
 * ------------------------------------------------------------------------------
 * Decoupling

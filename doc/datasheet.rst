@@ -70,6 +70,7 @@ Output stage                113 uA     each side, class-AB sink through 0.5 pF
 CM injector                 66 uA      each side at typical, mirror 1:3.5
 Injector tail level         0.26 V     slow_cold, 0.31 V at fast_hot
 V2                          0.40 V     50 uA into 8 kohm, 2 pF decoupling
+V2 boost                    75 uA      slow_cold, on below 85 %, off above 96 %
 ==========================  =========  ==========================================
 
 Because iref is the bandgap voltage over an rppd resistor, it scales as

@@ -38,7 +38,8 @@ def level(value, since):
     return value(since) if callable(value) else value
 
 
-def cycle_bench(path, holds, hold_vd, hold_vc=DESIGN_CM, reset_vd=0.0, pedestal=0.0):
+def cycle_bench(path, holds, hold_vd, hold_vc=DESIGN_CM, reset_vd=0.0, pedestal=0.0,
+                extra=None, step=STEP):
     """Reset then hold in every cycle, with ph2 high for holds[k] ns.
 
     Hold and reset values are per cycle, a constant or a function of the time
@@ -48,12 +49,13 @@ def cycle_bench(path, holds, hold_vd, hold_vc=DESIGN_CM, reset_vd=0.0, pedestal=
     a rising edge sees the reset value. The ADC tracks the outputs from the
     ph2 rising edge and opens 0.5 ns ahead of the falling edge, then holds
     until the next rising edge, less the pedestal share of its differential.
+    Extra columns are functions of the time in ns.
     """
     count = len(holds)
     hold_vd, hold_vc, reset_vd = (np.broadcast_to(np.array(values, dtype=object), count)
                                   for values in (hold_vd, hold_vc, reset_vd))
     starts = np.concatenate([[0.0], np.cumsum(np.asarray(holds) + 55.0)])
-    time = np.arange(round(starts[-1] / STEP) + 1) * STEP
+    time = np.arange(round(starts[-1] / step) + 1) * step
 
     # outputs
     differential = np.zeros_like(time)
@@ -71,14 +73,14 @@ def cycle_bench(path, holds, hold_vd, hold_vc=DESIGN_CM, reset_vd=0.0, pedestal=
     # ADC capacitors
     adc_differential, adc_common = differential.copy(), common.copy()
     opens = [start + 50 + hold - 0.5 for start, hold in zip(starts, holds)]
-    closes = [start + 50 for start in starts[1:count]] + [time[-1] + STEP]
+    closes = [start + 50 for start in starts[1:count]] + [time[-1] + step]
     for opened, closed in zip(opens, closes):
-        index = np.searchsorted(time, opened - STEP / 2)
+        index = np.searchsorted(time, opened - step / 2)
         frozen = (time >= opened) & (time < closed)
         adc_differential[frozen] = (1 - pedestal) * differential[index]
         adc_common[frozen] = common[index]
 
-    write_dat(path, {
+    columns = {
         "time":    time * 1e-9,
         "v(adcp)": adc_common + adc_differential / 2,
         "v(adcn)": adc_common - adc_differential / 2,
@@ -87,7 +89,10 @@ def cycle_bench(path, holds, hold_vd, hold_vc=DESIGN_CM, reset_vd=0.0, pedestal=
         "v(outp)": common + differential / 2,
         "v(outn)": common - differential / 2,
         "v(xdut.ph1e)": clock(time, [(start, start + 40) for start in starts[:-1]]),
-    })
+    }
+    for name, value in (extra or {}).items():
+        columns[name] = value(time)
+    write_dat(path, columns)
 
 
 # ------------------------------------------------------------------------------
@@ -322,113 +327,150 @@ def test_cm_needs_20_holds(tmp_path):
 # Start-up
 # ------------------------------------------------------------------------------
 
-HOLDS = 24                                      # 2.4 us of start-up record
-
-# last excursion beyond 10 mV at hold 10, so 11 cycles, then 12 holds at the final value
-SLOW = (0.405, [795, 500, 300, 150, 60, 25, 11, 9.5, 4, 15, 8, 2, 1, 0.5] + [0] * 12)
-
-# last excursion at hold 5, so 6 cycles
-FAST = (0.392, [-392, -200, -80, -30, -12, -9, 3, 1] + [0] * 16)
+HOLDS     = 80                                  # 8 us of start-up record
+FAST_STEP = 0.5                                 # ns, coarse enough for 128 holds
+V2        = "v(xdut.v2)"
 
 
 def sample_signs(count):
-    """Signs of a 31/64 fs tone's samples, alternating strictly from sample 12 on."""
+    """Signs of the held samples of a 31/64 fs tone, 32 of each in every 64."""
     return np.where(np.sin(2 * np.pi * 31 * np.arange(count) / 64 + 1.0) > 0, 1, -1)
 
 
-def rippled(level, high, low, count=HOLDS):
-    """Settled from hold 7 on, with a hold CM that follows the sign of the sample."""
-    offsets = [300, 150, 60, 25, 20, 20] + [0] * (count - 6)
+def decay(level, start, ratio, high=0.0, low=0.0, count=HOLDS):
+    """Hold CM in V that falls from start mV by ratio a hold, with a ripple
+    of high or low mV that follows the sign of the held sample."""
     ripple = np.where(sample_signs(count) > 0, high, low)
-    return (level, list(np.asarray(offsets, dtype=float) + ripple))
+    return level + 1e-3 * (start * ratio ** np.arange(count) + ripple)
 
 
-def startup_bench(path, case):
-    final, offsets = case
-    cycle_bench(path, [NORMAL] * len(offsets), 0.0,
-                hold_vc=[final + 1e-3 * offset for offset in offsets])
+def offsets(level, values, high=0.0, low=0.0, count=HOLDS):
+    """Hold CM in V from the listed offsets in mV, zero after them."""
+    listed = np.zeros(count)
+    listed[:len(values)] = values
+    ripple = np.where(sample_signs(count) > 0, high, low)
+    return level + 1e-3 * (listed + ripple)
+
+
+def ramp(level, ramp_ns):
+    return lambda time: level * np.minimum(1.0, time / ramp_ns)
+
+
+def startup_bench(path, hold_cm, v2=ramp(0.4, 1000.0)):
+    cycle_bench(path, [NORMAL] * len(hold_cm), 0.0, hold_vc=list(hold_cm),
+                extra={V2: v2}, step=FAST_STEP)
+
+
+def startup_figures(folder, vdd_case, vss_case):
+    folder.mkdir(exist_ok=True)
+    startup_bench(folder / "startup_vdd.dat", vdd_case)
+    startup_bench(folder / "startup_vss.dat", vss_case)
+    return measure("startup", folder)
+
+
+# 10.7 mV out at hold 10 and 6.6 mV at hold 11, so 11 cycles, settled 4.5 mV high
+SLOW = decay(0.405, 795, 0.62, high=3, low=-4)
+
+# 21.5 mV out at hold 4 and 8.2 mV at hold 5, so 5 cycles, settled 8 mV low
+FAST = decay(0.392, -392, 0.38)
 
 
 @pytest.mark.parametrize("slow_rail", ["vdd", "vss"])
-def test_startup_worst_file(tmp_path, slow_rail):
+def test_startup_worst_rail(tmp_path, slow_rail):
     cases = {"vdd": SLOW, "vss": FAST} if slow_rail == "vdd" else {"vdd": FAST, "vss": SLOW}
-    for rail, case in cases.items():
-        startup_bench(tmp_path / f"startup_{rail}.dat", case)
-    figures = measure("startup", tmp_path)
+    figures = startup_figures(tmp_path, cases["vdd"], cases["vss"])
 
-    cycles = {rail: 11 if case is SLOW else 6 for rail, case in cases.items()}
-    finals = {rail: 5.0 if case is SLOW else -8.0 for rail, case in cases.items()}
+    cycles = {rail: 11 if case is SLOW else 5 for rail, case in cases.items()}
+    finals = {rail: 4.5 if case is SLOW else -8.0 for rail, case in cases.items()}
     assert figures["cycles"] == 11
     assert figures["cycles_vdd"] == cycles["vdd"]
     assert figures["cycles_vss"] == cycles["vss"]
-    assert figures["final_cm_error_mv"] == pytest.approx(-8.0, abs=1e-9)
-    assert figures["final_cm_vdd_mv"] == pytest.approx(finals["vdd"], abs=1e-9)
-    assert figures["final_cm_vss_mv"] == pytest.approx(finals["vss"], abs=1e-9)
-
-
-# settles like FAST but 12 mV above the design value
-HIGH = (0.412, FAST[1])
+    assert figures["final_cm_error_mv"] == pytest.approx(-8.0, abs=0.02)
+    assert figures["final_cm_vdd_mv"] == pytest.approx(finals["vdd"], abs=0.02)
+    assert figures["final_cm_vss_mv"] == pytest.approx(finals["vss"], abs=0.02)
 
 
 @pytest.mark.parametrize("high_rail", ["vdd", "vss"])
 def test_startup_worst_final_keeps_sign(tmp_path, high_rail):
-    for rail in ("vdd", "vss"):
-        startup_bench(tmp_path / f"startup_{rail}.dat", HIGH if rail == high_rail else FAST)
-    figures = measure("startup", tmp_path)
+    high = decay(0.412, -392, 0.38)
+    cases = {rail: high if rail == high_rail else FAST for rail in ("vdd", "vss")}
+    figures = startup_figures(tmp_path, cases["vdd"], cases["vss"])
 
-    assert figures["final_cm_error_mv"] == pytest.approx(12.0, abs=1e-9)
-    assert figures[f"final_cm_{high_rail}_mv"] == pytest.approx(12.0, abs=1e-9)
-    assert figures["cycles"] == 6
+    assert figures["final_cm_error_mv"] == pytest.approx(12.0, abs=0.02)
+    assert figures[f"final_cm_{high_rail}_mv"] == pytest.approx(12.0, abs=0.02)
+    assert figures["cycles"] == 5
+
+
+@pytest.mark.parametrize("count", [80, 87, 96, 101, 128])
+def test_startup_keeps_with_record_length(tmp_path, count):
+    # each length starts the settled window at another hold of the pattern
+    figures = startup_figures(tmp_path, decay(0.405, 795, 0.62, high=3, low=-4, count=count),
+                              decay(0.392, -392, 0.38, high=6, low=-2, count=count))
+
+    assert (figures["cycles_vdd"], figures["cycles_vss"]) == (11, 5)
+    assert figures["final_cm_vdd_mv"] == pytest.approx(4.5, abs=0.02)
+    assert figures["final_cm_vss_mv"] == pytest.approx(-6.0, abs=0.02)
 
 
 @pytest.mark.parametrize("ripple_rail", ["vdd", "vss"])
-@pytest.mark.parametrize("high, low, final", [(+5, -5, -3.0), (+3, -7, -5.0)])
-def test_startup_ripple_with_sample_sign(tmp_path, ripple_rail, high, low, final):
-    # settled at 0.397 V from hold 7, the mean of the ripple is (high + low) / 2
-    for rail in ("vdd", "vss"):
-        case = rippled(0.397, high, low) if rail == ripple_rail else FAST
-        startup_bench(tmp_path / f"startup_{rail}.dat", case)
-    figures = measure("startup", tmp_path)
+@pytest.mark.parametrize("high, low, final", [(+6, -8, -4.0), (+9, -5, -1.0)])
+def test_startup_ripple_counts_settled(tmp_path, ripple_rail, high, low, final):
+    # 14 mV peak to peak from hold 7 on, against a 10 mV band
+    rippled = offsets(0.397, [300, 150, 60, 25, 20, 20], high, low)
+    cases = {rail: rippled if rail == ripple_rail else FAST for rail in ("vdd", "vss")}
+    figures = startup_figures(tmp_path, cases["vdd"], cases["vss"])
 
     assert figures[f"cycles_{ripple_rail}"] == 7
     assert figures["cycles"] == 7
     assert figures[f"final_cm_{ripple_rail}_mv"] == pytest.approx(final, abs=1e-9)
 
 
-@pytest.mark.parametrize("count", [HOLDS + 1, HOLDS + 2, HOLDS + 7])
-def test_startup_final_keeps_when_hold_appended(tmp_path, count):
-    figures = {}
-    for length in (HOLDS, count):
-        folder = tmp_path / str(length)
-        folder.mkdir()
-        for rail in ("vdd", "vss"):
-            startup_bench(folder / f"startup_{rail}.dat", rippled(0.397, +5, -5, length))
-        figures[length] = measure("startup", folder)
-
-    assert figures[count]["final_cm_vdd_mv"] == pytest.approx(figures[HOLDS]["final_cm_vdd_mv"],
-                                                              abs=1e-9)
-    assert figures[count]["cycles"] == figures[HOLDS]["cycles"] == 7
+@pytest.mark.parametrize("hold, counts", [(11, True), (12, False)])
+def test_startup_guard_before_window(tmp_path, hold, counts):
+    # an 80-hold record shows counts up to 12, five holds ahead of its window
+    late = offsets(0.4, [0] * (hold - 1) + [15])
+    if counts:
+        assert startup_figures(tmp_path, late, FAST)["cycles"] == hold + 1
+    else:
+        with pytest.raises(WaveformError, match=r"startup_vdd\.dat: .* from hold 13.* starts at hold 17"):
+            startup_figures(tmp_path, late, FAST)
 
 
 @pytest.mark.parametrize("moving_rail", ["vdd", "vss"])
-def test_startup_still_moving(tmp_path, moving_rail):
-    # 15 mV a cycle to the end, the final value is the mean of holds 13 to 24
-    moving = (0.6, [-15.0 * hold for hold in range(HOLDS)])
-    for rail in ("vdd", "vss"):
-        startup_bench(tmp_path / f"startup_{rail}.dat", moving if rail == moving_rail else FAST)
-    figures = measure("startup", tmp_path)
+def test_startup_still_moving_fails(tmp_path, moving_rail):
+    # 32 mV over every pattern, to the end of the record
+    moving = 0.38 + 0.5e-3 * np.arange(HOLDS)
+    cases = {rail: moving if rail == moving_rail else FAST for rail in ("vdd", "vss")}
+    with pytest.raises(WaveformError, match=rf"startup_{moving_rail}\.dat: .*cannot show the count"):
+        startup_figures(tmp_path, cases["vdd"], cases["vss"])
 
-    assert figures["cycles"] > 10
-    assert figures[f"cycles_{moving_rail}"] == HOLDS + 1
-    assert figures[f"final_cm_{moving_rail}_mv"] == pytest.approx(-62.5, abs=1e-9)
-    assert figures["final_cm_error_mv"] == pytest.approx(-62.5, abs=1e-9)
+
+def test_startup_slow_tail_counts_late(tmp_path):
+    # 60 mV falling by 3 % a hold moves 10 mV in 64 holds only after hold 54
+    assert startup_figures(tmp_path / "long", decay(0.4, 60, 0.97, count=128),
+                           decay(0.4, 60, 0.97, count=128))["cycles"] == 55
+    with pytest.raises(WaveformError, match=r"cannot show the count"):
+        startup_figures(tmp_path / "short", decay(0.4, 60, 0.97), decay(0.4, 60, 0.97))
 
 
 def test_startup_already_settled_counts_one(tmp_path):
-    for rail in ("vdd", "vss"):
-        startup_bench(tmp_path / f"startup_{rail}.dat", (0.4, [3] + [0] * (HOLDS - 1)))
-    figures = measure("startup", tmp_path)
+    settled = offsets(0.4, [3])
+    figures = startup_figures(tmp_path, settled, settled)
     assert (figures["cycles"], figures["cycles_vdd"], figures["cycles_vss"]) == (1, 1, 1)
+
+
+def test_startup_v2_at_cycles_3_and_10(tmp_path):
+    # holds are read at 96.25 ns into every 100 ns cycle
+    startup_bench(tmp_path / "startup_vdd.dat", FAST, v2=ramp(0.4, 1000.0))
+    startup_bench(tmp_path / "startup_vss.dat", FAST, v2=ramp(0.38, 500.0))
+    figures = measure("startup", tmp_path)
+
+    assert figures["v2_cycle3_vdd_mv"] == pytest.approx(118.5, abs=1e-6)
+    assert figures["v2_cycle10_vdd_mv"] == pytest.approx(398.5, abs=1e-6)
+    assert figures["v2_final_vdd_mv"] == pytest.approx(400.0, abs=1e-6)
+    assert figures["v2_cycle3_vss_mv"] == pytest.approx(225.15, abs=1e-6)
+    assert figures["v2_cycle10_vss_mv"] == pytest.approx(380.0, abs=1e-6)
+    assert figures["v2_final_vss_mv"] == pytest.approx(380.0, abs=1e-6)
 
 
 def test_startup_needs_both_files(tmp_path):
@@ -437,16 +479,24 @@ def test_startup_needs_both_files(tmp_path):
         measure("startup", tmp_path)
 
 
-def test_startup_needs_22_holds(tmp_path):
+def test_startup_needs_80_holds(tmp_path):
     startup_bench(tmp_path / "startup_vdd.dat", SLOW)
-    startup_bench(tmp_path / "startup_vss.dat", (0.4, [0] * 21))
-    with pytest.raises(WaveformError, match=r"startup_vss\.dat: 21 falling edges.* at least 22"):
+    startup_bench(tmp_path / "startup_vss.dat", offsets(0.4, [], count=79))
+    with pytest.raises(WaveformError, match=r"startup_vss\.dat: 79 falling edges.* at least 80"):
+        measure("startup", tmp_path)
+
+
+def test_startup_needs_v2(tmp_path):
+    startup_bench(tmp_path / "startup_vdd.dat", SLOW)
+    cycle_bench(tmp_path / "startup_vss.dat", [NORMAL] * HOLDS, 0.0, hold_vc=list(FAST),
+                step=FAST_STEP)
+    with pytest.raises(WaveformError, match=r"startup_vss\.dat: missing column v\(xdut\.v2\)"):
         measure("startup", tmp_path)
 
 
 def test_startup_rejects_garbled_file(tmp_path):
     startup_bench(tmp_path / "startup_vdd.dat", SLOW)
-    shutil.copy(CASES / "non_numeric.txt", tmp_path / "startup_vss.dat")
+    shutil.copy(CASES / "startup_non_numeric.txt", tmp_path / "startup_vss.dat")
     with pytest.raises(WaveformError, match=r"startup_vss\.dat: line 3 has the non-numeric"):
         measure("startup", tmp_path)
 
