@@ -3,12 +3,14 @@
 # ==============================================================================
 """Common-mode error of the hold samples and cycles to settle after power-up.
 
-The settled hold CM is not one value. It moves with the held sample, and the
-coherent 31/64 fs tone repeats its samples every 64 holds, so the settled
-value of each hold is read at the same position of the pattern in the last
-64 holds of the record. A CM still drifting by more than the band over one
-pattern counts late, and the measurement raises when the count comes too
-close to the settled window for the record to show it.
+The settled hold CM moves with the held sample, and the coherent 31/64 fs
+tone repeats its samples every 64 holds. Each hold is therefore compared
+with the hold at the same position of the pattern in the last 64 holds of
+the record, and the final level is the mean of those 64. A CM that still
+drifts by more than the band over one pattern counts late, and one that
+drifts by less counts as settled. The measurement raises when the count
+comes within STARTUP_GUARD holds of the settled window, where the record
+is too short to show it.
 """
 
 import numpy as np
@@ -25,7 +27,7 @@ STARTUP_GUARD  = 5                              # holds in band between the coun
 STARTUP_BAND   = 10e-3                          # V, around the settled value
 V2_CYCLES      = (3, 10)
 
-V2             = "v(xdut.v2)"
+V2              = "v(xdut.v2)"
 STARTUP_COLUMNS = OUTPUT_COLUMNS + (V2,)
 
 
