@@ -81,6 +81,52 @@ Because iref is the bandgap voltage over an rppd resistor, it scales as
 CM by the rppd spread over three, which the fixed-iref crossing of the
 characteristics records.
 
+At the end of hold the output still carries the held sample, while C2's
+bottom plate sits at V2. Joined as they are, they would pull the summing
+node of the low half 0.17 V below ground for about 10 ns, and the off
+switches on it would store a cubic of the last sample in the reset level.
+A pre-reset (pr) therefore shorts outp to outn in the switch network and
+op to on inside the core from the end of ph2 until about 5 ns into ph1,
+so S4 meets an output that already sits at the output CM and Cc holds no
+differential charge that could push the outputs apart again. pr is made
+from the gated phases, so it cannot fire while a frozen hold holds ph2
+high. At the start of hold, a narrow S7 (about 2 kohm) meets the two C1
+input plates first and the full-width S7 follows on ph2d, so the input
+plates move at a pace that the opamp follows. Shorted dummies on gp and gn
+take back the channel charge that S6 and S8 release when ph2 falls.
+
+The timing of the ph2 to ph1 change is given in the table below, in ns
+after the rising clk edge (whole circuit, schematic, sumnode bench with
+the phases saved). The ADC sampler opens on the track signal, ph2 AND NOT
+clk, ahead of the ph2 falling edge that the same clk edge starts.
+
+=========================  =========  =======  ========
+Event                      slow_cold  typical  fast_hot
+=========================  =========  =======  ========
+ADC sampler opens          0.14       0.09     0.05
+ph2 falls                  0.69       0.44     0.31
+pr rises                   1.53       1.01     0.78
+ph1e rises                 1.99       1.30     0.99
+ph1 rises                  2.07       1.35     1.03
+pr falls                   9.25       6.48     5.35
+=========================  =========  =======  ========
+
+The sampler opens 0.55 ns ahead of the ph2 falling edge at slow_cold, and
+pr follows it by 1.4 ns. At the ph1 to ph2 change, ph2d and with it the
+full-width S7 rise 5.3, 3.9 and 3.4 ns after ph2 at slow_cold, typical and
+fast_hot.
+
+Two kinds of switch deviate from the rule that every switch is an NMOS
+near ground or a PMOS near the supply. The output pre-reset is an NMOS
+between outp and outn, which sit at 0.2 V to 0.6 V as it closes, and the
+Miller pre-reset is a PMOS between op and on at about 0.5 V to 0.7 V. They
+join the very nodes that must be brought together, so no node near a rail
+is available. The CMFB switches are transmission gates at the tail (0.55
+V to 0.6 V) and at vcmfb (about 0.85 V), because NMOS-only switches clipped
+vcmfb near 0.75 V and latched the CM loop at a rail after a start from the
+rails (Bhasel design failures, section 1.3), and a PMOS alone has too
+little overdrive at the tail at slow_cold.
+
 4. Test controller
 ==================
 

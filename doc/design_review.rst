@@ -571,3 +571,95 @@ table below gives them with their state in this revision.
        device first, so the input plates move at a pace that the opamp
        follows.
      - Rows sumnode_reset and sumnode_hold at every corner.
+
+9. Review of the third revision
+===============================
+
+The changes of this revision (reading sequence, pre-reset, paced input
+plate short, summing-node rows, V2 boost, output sink, settling reference)
+were written as a plan and given to a reviewer with no part in them,
+together with the specification, the plan of record and the earlier
+review. It worked the cases by hand and with four small runs of its own
+(three used), and its findings and the response to each are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Response
+     - Test or run
+   * - N1
+     - A pre-reset held only in the gap between ph2 and ph1 does not stay.
+       The opamp runs open loop there, and 1 ns after the short opened the
+       outputs were back at 94 % of the held differential (fast_hot, run of
+       its own), so S4 still met the held sample.
+     - high
+     - Confirmed on copies of the sumnode bench: with the outputs alone
+       shorted, Cc pushed them apart again when the short opened (Bhasel
+       design failures, section 1.28). pr now overlaps the first 4 to 7 ns
+       of ph1, after S4 and S5 have closed, and a PMOS inside the core
+       shorts op to on with it, so no phase is shortened. Both switches are
+       stated in the datasheet as deviations from the switch rule.
+     - Row sumnode_reset at every corner; planted fault pre_reset_stuck;
+       row thd at fast_hot.
+   * - N2
+     - Both summing nodes dip together at the ph1 edge, a common-mode dip
+       that causes no distortion, so a row on the lowest voltage fails a
+       working circuit and separates the planted fault only by degree.
+     - medium
+     - The common-mode dip was mostly the channel charge of S6 and S8,
+       which the charge dummies now take back. The rows stay on the lowest
+       voltage, each limit derived from the charge of that node's off
+       switches at fast_hot over the 10 ns of a full-scale slew, as written
+       beside them. With pr never asserted the reset row reads -125 mV at
+       typical against -100. A row on the difference between the halves was
+       not built.
+     - Rows sumnode_reset and sumnode_hold; planted fault pre_reset_stuck.
+   * - N3
+     - A 1 to 2 kohm S7 and a wider output sink add 1.0e3 to 2.4e3 uV2 of
+       hold noise to a budget with 1.0e3 of margin.
+     - high
+     - S7 closes in two steps, the narrow one first and the full-width one
+       4 to 5 ns after ph2 rises, so for most of the hold S7 is as wide as
+       before. The output sink's noise follows its gm (section 10). The
+       noise row stays unmet in this revision, and the noise bench was run
+       on this circuit only in the whole sign-off run.
+     - Row noise, pending.
+   * - N4
+     - Widening the output sink cannot give 25 mV of margin at the low
+       hold extreme at fast_hot.
+     - medium
+     - See section 10.
+     - Row headroom over the swing.
+   * - N5
+     - Equal dwells in two freezes hold only for a tck locked to the S/H
+       clock; a 330 ns tck can differ by 90 ns of dwell, or 1.1 to 1.7 mV.
+     - medium
+     - outp, outn and outp are now read in one freeze at equal spacing and
+       the tester takes the mean of the outp reads less the outn read, so
+       the dwell no longer enters. The datasheet gives a 400 ns tck; only
+       that period, with tck edges 25 ns after a falling clk edge, was
+       simulated.
+     - Row pad_reading at every corner.
+   * - N6
+     - V2 cannot be valid within three cycles at slow_cold with a boost
+       that stops short of its level, because the V2 leg follows vbp.
+     - medium
+     - Confirmed. With the boost V2 reads 350 mV at cycle 3 and 386 mV at
+       cycle 10 at slow_cold (202 and 379 mV before). The start-up count is
+       10, 8 and 9 at slow_cold, typical and fast_hot against a limit of
+       10; the aim of 8 is not met at slow_cold and fast_hot, where the CM
+       loop's own recovery now sets the count (Bhasel design failures,
+       section 1.29).
+     - Rows startup and startup_level at every corner, V2 printed at
+       cycles 3 and 10.
+   * - N7
+     - A settling reference from holds of a steady input mixes in the reset
+       memory of the previous sample, and the end of an ordinary hold hides
+       slow tails.
+     - medium
+     - See section 10.
+     - Row settling.

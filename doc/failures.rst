@@ -444,6 +444,84 @@ hold, in a way that the static sweep does not see. It is not yet found. The
 thd row is met with 1.9 dB to spare, and the model, which has no term for
 it, is 32 dB below the transistors at this corner.
 
+1.28 Reset kick at the ph2 to ph1 change
+----------------------------------------
+
+THD at fast_hot was -61.9 dBc, a memory of the last sample stored in the
+reset level (section 1.27 and the design review, R23). A bench of the
+summing nodes (sumnode, whole circuit, schematic core) gave the lowest
+voltage of gp and gn after each phase change, and the attempts below were
+run on copies of it at typical and fast_hot. The first three drove the new
+switches from bench sources, since the core is simulated as extracted and
+a device added to its netlist alone never reaches the run.
+
+======================================================  ===============  ===============
+Attempt                                                 Reset change     Hold change
+                                                        typ / ff (mV)    typ / ff (mV)
+======================================================  ===============  ===============
+As built                                                -138 / -178      -178 / -175
+Outputs shorted from ph2 low to 5 ns into ph1           -102 / -139      -178 / -175
+Same, and shorted dummies on gp and gn on ph2b          -45 / -96        -192 / -192
+Same, and op shorted to on inside the core              -38 / -77        -192 / -192
+Same, and S7 in two steps, full width 8 ns late         -34 / -71        -89 / -119
+Built: pr and ph2d from clkgen                          -49 / -85        -121 / -184
+Built, and half-width dummies on the C1 input plates    -49 / -102       -69 / -110
+Built, dummy gates from ph2 sensed at the switches      -55 / -87        -119 / -130
+======================================================  ===============  ===============
+
+With the outputs alone shorted, Cc kept the held differential charge, and
+the outputs sprang back apart when the short opened, so the low half's
+summing node fell to -95 mV at fast_hot 6 ns into ph1. Shorting op to on
+with them removed that. The ph2 falling edge itself took both summing nodes
+to about -96 mV at typical, the channel charge of S6 and S8 on a floating
+node, which the dummies take back. Their gate is now ph2 inverted at the
+switch gates, because ph2b leads ph2 by a stage and its dummies released
+their own charge into gp and gn before S6 and S8 had closed. At the ph1
+to ph2 change the input switch S1 releases its charge onto the floating
+input plate and takes the bottom plate to -0.38 V at fast_hot for about
+0.7 ns. Dummies for S1 removed that and the hold-change dip, but THD at
+fast_hot fell from -70.5 to -68.3 dBc and the power rose by 5 uW, so they
+were not kept. THD at fast_hot with the built circuit is -70.5 dBc and at
+typical -98.5 dBc (tone bench, schematic core, before the dummy gate
+change for the typical figure).
+
+1.29 V2 and the start-up count
+------------------------------
+
+Counted against the settled envelope of 96 holds, start-up took 10, 10 and
+9 cycles at typical, slow_cold and fast_hot, and V2 at slow_cold was
+202 mV at cycle 3 and 379 mV at cycle 10. Both C2 join V2 only in ph2, and
+the 50 uA leg alone charged them in about 20 cycles. A pull-up into V2 now
+turns on below 85 % of its level and off above 96 %, with its thresholds
+from a replica of the V2 leg at 1/40. The attempts, each a hand run of the
+startup deck at slow_cold unless said, are listed below.
+
+============================================================  ==========================
+Attempt                                                       Outcome
+============================================================  ==========================
+Replica at 1/20, 1 uA comparator tail, thresholds 90 / 98 %   turned off 15 ns late,
+                                                              V2 overshot to 607 mV
+One 1 um by 1 um replica device                               1.22 to 1.26 of V2 over
+                                                              the corners, dropped
+Five half tail units, 0.5 uA tail plus a tail while on        V2 284 mV at cycle 3
+Thresholds 88 / 96 %, 1 uA tail                               4 / 8, 9 / 10, 6 / 9
+                                                              cycles (vdd / vss)
+Same, and a vbp kick that stops at 85 %                       vbp undershot, 9 / 10,
+                                                              6 / 9, 8 / 9, dropped
+Replica at 1/40 (built)                                       8, 10, 9 cycles
+Separate reference for the replica, narrow NMOS stacks        reference 45 to 50 mV
+                                                              high, dropped
+Upper threshold at 99 %                                       10 / 10 at slow_cold,
+                                                              dropped
+============================================================  ==========================
+
+V2 still reaches only 350 mV by cycle 3 at slow_cold, because the V2 leg
+is iref times R only once vbp has settled, and vbp is still 9.7 mV high at
+cycle 3. What is left of the count at slow_cold is the CM loop's own
+recovery, which keeps 0.65 to 0.7 of its error a cycle against the third
+that the ratio of Cs to Ccm should give. The count meets the limit of 10
+at every corner, but not the aim of 8 at slow_cold and fast_hot.
+
 2. Benches and tools
 ====================
 
@@ -619,3 +697,38 @@ of coupling capacitance of tens of aF, several of them between the same
 node and a different internal net. The extraction is signoff's. The
 figures in the README and the datasheet come from the clean-clone run.
 
+2.12 Pad reading judged at its own strobes
+------------------------------------------
+
+The padread bench compared the pad with outp and outn at the pad's own
+strobe instants and read 0.002, 0.065 and 0.002 mV at typical, slow_cold
+and fast_hot, while the pad read 0.49, 24.9 and -1.34 mV against a running
+offset under 0.01 mV. The two reads came from two freezes whose output CM
+differed (485 against 460 mV at slow_cold), and en rose while the hold
+synchroniser still let the S/H run. The bench now judges the pad reading
+against the offset held by the ADC sampler while the S/H runs in
+input-short. The attempts at the sequence are below (padread bench,
+extracted core).
+
+=========================================================  ===================================
+Attempt                                                    Error typ / slow_cold / ff (mV)
+=========================================================  ===================================
+Two freezes, tck 500 ns, sequence from 0.625 us            2.60 / 26.5 / 0.0017
+Same, sequence from 3.125 us                               0.86 at slow_cold
+One freeze, outp, outn and outp read, tck 400 ns           0.039 / 0.0036 / 0.0089
+Same, with a settling state on outp before the reads       0.0008 / 0.0034 / 0.026
+=========================================================  ===================================
+
+Each freeze left the output CM about 4.6 mV off, recovering by about 0.7
+a clock, so a few run clocks between two freezes were not enough.
+
+2.13 Start-up count against a 12-hold mean
+------------------------------------------
+
+The startup count compared each hold with a 12-hold mean that moved with
+the tone's 64-hold pattern, and read 10, 11 and 10 cycles at typical with
+24, 40 and 80 holds. Each hold is now compared with the hold at the same
+place of the pattern in the last 64 holds, and the final level is their
+mean. The record is 96 holds a rail, at a 0.5 ns step limit, which gave the
+same counts as 0.2 ns and V2 at cycle 10 within 0.1 mV in hand runs of the
+deck.

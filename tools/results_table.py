@@ -27,7 +27,7 @@ SOURCES = {
     "tone": "extracted core", "settle": "extracted core", "cm": "extracted core",
     "loop": "extracted core", "offset": "extracted core", "startup": "extracted core",
     "padread": "extracted core", "noise": "extracted core, estimate",
-    "headroom": "schematic", "model": "model", "logic": "Icarus",
+    "headroom": "schematic", "sumnode": "extracted core", "model": "model", "logic": "Icarus",
     "flow": "routed controller", "core_loop": "extracted core alone",
 }
 SAMPLED = {"hold_cm_mismatch": "worst of 20", "offset": "3 sigma of 20"}
