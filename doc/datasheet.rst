@@ -49,9 +49,10 @@ level-shift capacitor C2, so the output rests at V2 above the virtual
 ground. The early phase ph1e opens S2 and S3 before S1 and the reset loop
 open, which freezes the sampled charge. In ph2 the bottom plates of C1 and
 Cf join the virtual ground, the two C1 input plates are shorted together,
-and C2 is recharged to V2. The differential charge of C1 moves onto Cf,
-and the output common mode is V2 plus three times the virtual-ground common
-mode in both phases.
+and C2 is recharged to V2. The differential charge of C1 moves onto Cf.
+The output common mode is V2 above the virtual ground in reset, and in
+hold V2 plus about 2.1 times the virtual-ground common mode, because the
+shorted input plates float and follow the virtual ground through C1.
 
 The capacitors and main currents of the circuit are given in the
 table below.
@@ -66,7 +67,7 @@ Ccm                         1.0 pF     CMFB, tail to vcmfb
 Cs                          2.0 pF     CMFB, refreshed to tail_ref - vcmb
 Tail                        314 uA     pair at gm/ID 16
 Cascode branch              70 uA      each side
-Output stage                113 uA     each side, class-AB sink through 0.5 pF
+Output stage                106 uA     each side, class-AB sink through 0.5 pF
 CM injector                 66 uA      each side at typical, mirror 1:3.5
 Injector tail level         0.26 V     slow_cold, 0.31 V at fast_hot
 V2                          0.40 V     50 uA into 8 kohm, 2 pF decoupling
@@ -390,6 +391,42 @@ README's table of results is the same table.
 
 .. end of results table
 
+The headroom row is read with the opamp, its CMFB and the bias at the hold
+operating point, at the corner's own hold CM, with the outputs at rest and
+with 0.4 V of differential either way. The hold CM comes from the CMFB's
+steady state and the charge relation of the hold (Bhasel design failures,
+section 2.12). The margins of the circuit of this revision are in the
+table below (headroom bench, signoff sim, schematic).
+
+===========  =========  ====================  ====================  ====================
+Corner       Hold CM    At rest               +0.4 V                -0.4 V
+             (mV)       (mV, device)          (mV, device)          (mV, device)
+===========  =========  ====================  ====================  ====================
+typical      +8.8       94.0, XMjt            86.9, XM8n            86.9, XM8p
+slow_cold    +46.2      39.1, XMp2            39.1, XMp2            39.1, XMp2
+fast_hot     -40.7      45.7, XM1p            13.5, XM8n            13.5, XM8p
+===========  =========  ====================  ====================  ====================
+
+The output sink misses the row's 25 mV at fast_hot, because the swing
+leaves it 0.16 V there and no kit NMOS at its current has a VDSAT below
+0.13 V. It waits on the spread of the hold CM.
+
+The settling error is read 40 ns into the first hold after a full-scale
+step from the other sign, against the end of the fourth ordinary hold of
+the same input, on the ADC capacitors while the ADC tracks. It therefore
+holds what the S/H keeps of the previous sample as well as the settling
+within the hold. A hold frozen by test_hold droops, and the droop is given
+apart in the table below (settle bench, signoff sim, extracted core).
+
+===========  ============  ================  ================
+Corner       Settling      Droop, positive   Droop, negative
+             error (mV)    hold (mV/us)      hold (mV/us)
+===========  ============  ================  ================
+typical      0.72          0.61              0.58
+slow_cold    0.43          0.39              0.39
+fast_hot     1.29          0.98              0.96
+===========  ============  ================  ================
+
 6. Curves
 =========
 
@@ -434,7 +471,7 @@ the amplitude sweep, which comes from `make amplitude`.
 
 .. figure:: core_layout.png
 
-   The drawn core, 338 um by 91 um, from layout/core.py. The input pair is
+   The drawn core, 383 um by 88 um, from layout/core.py. The input pair is
    a common-centroid ABBA array with dummies, with the replica pair beside
    it in the same rows and orientation.
 
@@ -580,8 +617,9 @@ V2 is then no longer a ratio of resistors. The iref pin must therefore be
 the bandgap voltage over an rppd resistor, and the fixed-iref case stands in
 signoff/pending.
 
-The hold_cm column and the mismatch figures below come from the cm bench
-as it then stood, started from the latched operating point. It now starts
+The settling column comes from the earlier reading against the end of a
+frozen hold. The hold_cm column and the mismatch figures below come from the
+cm bench as it then stood, started from the latched operating point. It now starts
 from zero, which at slow_cold reads 52.3 mV where the old start read
 79.2 mV on this circuit (Bhasel design failures, section 2.10). The
 crossings and the mismatch run have not been repeated with the new start.

@@ -164,7 +164,9 @@ def test_tone_needs_76_holds(tmp_path):
 
 LONG      = 300.0                               # ns
 SWING     = 50e-3                               # V, settling tail at the rising edge
+DRIFT     = 10e-6                               # V, added by each ordinary hold after a step
 REFERENCE = 0.2e-3                              # V, reset residue at zero input
+SETTLED   = 4                                   # ordinary hold after the step that the error is read against
 
 
 def creeping_reset(value, held=None):
@@ -178,18 +180,24 @@ def creeping_reset(value, held=None):
     return level
 
 
-def settle_bench(path, polarities, time_constants, residues=None, tail_cycles=5, origins=None,
-                 pedestal=0.0):
-    """Two long holds, each after a normal hold at origins[k] times its own full scale."""
+def settle_bench(path, polarities, time_constants, residues=None, droops=None, tail_cycles=5,
+                 origins=None, pedestal=0.0, ordinary=5):
+    """For each polarity, a hold at origins[k] times its own full scale, the step hold,
+    ordinary holds that drift by DRIFT each, and a long hold drooping at droops[p] V/ns."""
     residues = residues or {+1: 0.3e-3, -1: -0.5e-3}
+    droops = droops or {+1: 1.4e-6, -1: 0.9e-6}
     origins = origins or [-1.0] * len(polarities)
-    holds, hold_vd, reset_vd = [], [], []
+    holds, hold_vd, reset_vd = [NORMAL] * 3, [0.0] * 3, [REFERENCE] * 3
     for polarity, tau, origin in zip(polarities, time_constants, origins):
-        holds += [NORMAL] * 3 + [LONG, NORMAL]
-        hold_vd += [0.0, 0.0, origin * polarity * 0.4,
-                    lambda since, p=polarity, t=tau: p * (0.4 - SWING * np.exp(-since / t)), 0.0]
-        reset_vd += [REFERENCE] * 4 + [creeping_reset(REFERENCE + residues[polarity],
-                                                      held=polarity * 0.4)]
+        holds += [NORMAL, NORMAL] + [NORMAL] * ordinary + [LONG]
+        hold_vd += [origin * polarity * 0.4,
+                    lambda since, p=polarity, t=tau: p * (0.4 - SWING * np.exp(-since / t))]
+        hold_vd += [polarity * (0.4 + DRIFT * count) for count in range(1, ordinary + 1)]
+        hold_vd += [lambda since, p=polarity: p * (0.4 - droops[p] * since)]
+        resets = [REFERENCE] * (ordinary + 3)
+        if SETTLED + 2 < len(resets):
+            resets[SETTLED + 2] = creeping_reset(REFERENCE + residues[polarity], held=polarity * 0.4)
+        reset_vd += resets
 
     # the tail settles down to REFERENCE at its last reset
     holds += [NORMAL] * tail_cycles
@@ -200,8 +208,8 @@ def settle_bench(path, polarities, time_constants, residues=None, tail_cycles=5,
 
 
 def settle_error(tau):
-    """Magnitude of vd(40 ns) - vd(LONG - 2 ns) on the exponential tail, in mV."""
-    return 1e3 * SWING * (math.exp(-40 / tau) - math.exp(-(LONG - 2) / tau))
+    """Magnitude of vd(40 ns) in the step hold less vd(end - 2 ns) of the settled hold, in mV."""
+    return 1e3 * (SWING * math.exp(-40 / tau) + SETTLED * DRIFT)
 
 
 @pytest.mark.parametrize("polarities", [(+1, -1), (-1, +1)])
@@ -212,7 +220,7 @@ def test_settle_picks_worst_in_either_order(tmp_path, polarities, worse):
     settle_bench(tmp_path / "settle.dat", polarities, [taus[p] for p in polarities], residues)
     figures = measure("settle", tmp_path)
 
-    # both holds are still moving toward their final value 40 ns in
+    # both step holds are still moving toward their settled value 40 ns in
     assert figures["error_pos_mv"] == pytest.approx(-settle_error(taus[+1]), abs=1e-4)
     assert figures["error_neg_mv"] == pytest.approx(+settle_error(taus[-1]), abs=1e-4)
     assert figures["error_mv"] == pytest.approx(settle_error(10.0), abs=1e-4)
@@ -222,16 +230,39 @@ def test_settle_picks_worst_in_either_order(tmp_path, polarities, worse):
     assert figures["residue_mv"] == pytest.approx(0.5, abs=1e-9)
 
 
+@pytest.mark.parametrize("ordinary", [4, 5, 9])
+def test_settle_does_not_move_with_longer_record(tmp_path, ordinary):
+    # the settled value is read a fixed count of holds after the step, however many follow
+    settle_bench(tmp_path / "settle.dat", (+1, -1), (10.0, 8.0), ordinary=ordinary)
+    figures = measure("settle", tmp_path)
+
+    assert figures["error_pos_mv"] == pytest.approx(-settle_error(10.0), abs=1e-4)
+    assert figures["error_neg_mv"] == pytest.approx(+settle_error(8.0), abs=1e-4)
+
+
+@pytest.mark.parametrize("droops", [{+1: 1.4e-6, -1: 0.9e-6}, {+1: 0.7e-6, -1: 2.8e-6},
+                                    {+1: -0.5e-6, -1: 1.0e-6}])
+def test_settle_droop_of_each_frozen_hold(tmp_path, droops):
+    settle_bench(tmp_path / "settle.dat", (+1, -1), (10.0, 8.0), droops=droops)
+    figures = measure("settle", tmp_path)
+
+    # V/ns to mV/us, positive while the held value shrinks
+    assert figures["droop_pos_mv_per_us"] == pytest.approx(1e6 * droops[+1], abs=1e-6)
+    assert figures["droop_neg_mv_per_us"] == pytest.approx(1e6 * droops[-1], abs=1e-6)
+    assert figures["error_mv"] == pytest.approx(settle_error(10.0), abs=1e-4)
+
+
 @pytest.mark.parametrize("pedestal", [0.0025, -0.005])
 def test_settle_keeps_adc_pedestal_apart(tmp_path, pedestal):
     # the ADC loses a share of the held value as it opens, which the error leaves out
     settle_bench(tmp_path / "settle.dat", (+1, -1), (10.0, 8.0), pedestal=pedestal)
     figures = measure("settle", tmp_path)
 
+    settled = 1e3 * (0.4 + SETTLED * DRIFT)
     assert figures["error_pos_mv"] == pytest.approx(-settle_error(10.0), abs=1e-4)
     assert figures["error_neg_mv"] == pytest.approx(+settle_error(8.0), abs=1e-4)
-    assert figures["pedestal_pos_mv"] == pytest.approx(-pedestal * 400, abs=1e-4)
-    assert figures["pedestal_neg_mv"] == pytest.approx(+pedestal * 400, abs=1e-4)
+    assert figures["pedestal_pos_mv"] == pytest.approx(-pedestal * settled, abs=1e-6)
+    assert figures["pedestal_neg_mv"] == pytest.approx(+pedestal * settled, abs=1e-6)
 
 
 def test_settle_rejects_same_polarity(tmp_path):
@@ -247,21 +278,27 @@ def test_settle_rejects_one_long_hold(tmp_path):
 
 
 def test_settle_rejects_short_tail(tmp_path):
-    settle_bench(tmp_path / "settle.dat", (+1, -1), (10.0, 10.0), tail_cycles=2)
+    settle_bench(tmp_path / "settle.dat", (+1, -1), (10.0, 10.0), tail_cycles=3)
     with pytest.raises(WaveformError, match="3 holds after the last long hold"):
         measure("settle", tmp_path)
 
 
-@pytest.mark.parametrize("origins, held", [
-    ((-1.0, +1.0), r"-400\.0 mV"),                 # second long hold after the same sign
-    ((-0.5, -1.0), r"-200\.0 mV"),                 # first long hold after half scale
-    ((-1.0, -1.15), r"\+460\.0 mV"),               # over full scale
-    ((0.0, -1.0), r"\+0\.0 mV"),                   # after a zero hold
+def test_settle_rejects_long_hold_before_settled(tmp_path):
+    settle_bench(tmp_path / "settle.dat", (+1, -1), (10.0, 10.0), ordinary=SETTLED - 1)
+    with pytest.raises(WaveformError, match=r"4 after the step, is a long hold"):
+        measure("settle", tmp_path)
+
+
+@pytest.mark.parametrize("origins, missing", [
+    ((-0.5, -1.0), "pos"),                          # first step from half scale
+    ((-1.0, -1.15), "neg"),                         # second step from over full scale
+    ((0.0, -1.0), "pos"),                           # first step from a zero hold
+    ((-1.0, 0.0), "neg"),                           # second step from a zero hold
 ])
-def test_settle_rejects_step_not_full_scale(tmp_path, origins, held):
+def test_settle_rejects_step_not_full_scale(tmp_path, origins, missing):
     settle_bench(tmp_path / "settle.dat", (+1, -1), (10.0, 10.0), origins=origins)
-    with pytest.raises(WaveformError, match=r"hold before the long hold at .* holds " + held
-                       + r", not the other full scale"):
+    with pytest.raises(WaveformError, match=f"no ordinary hold at {missing} full scale "
+                       "after a hold at the other full scale"):
         measure("settle", tmp_path)
 
 
@@ -270,15 +307,15 @@ def test_settle_accepts_step_within_tolerance(tmp_path):
     assert measure("settle", tmp_path)["error_mv"] == pytest.approx(settle_error(10.0), abs=1e-4)
 
 
-def test_settle_rejects_long_hold_first(tmp_path):
+def test_settle_rejects_record_starting_at_the_step(tmp_path):
     settle_bench(tmp_path / "settle.dat", (+1, -1), (10.0, 10.0))
     text = (tmp_path / "settle.dat").read_text().splitlines()
 
-    # cut the record to start inside the first long hold's ph1, after the earlier holds
+    # cut the record to start in the ph1 before the first step hold, after its origin hold
     header, rows = text[0], text[1:]
-    first = next(index for index, row in enumerate(rows) if float(row.split()[0]) >= 300.5e-9)
+    first = next(index for index, row in enumerate(rows) if float(row.split()[0]) >= 400.5e-9)
     (tmp_path / "settle.dat").write_text("\n".join([header] + rows[first:]) + "\n")
-    with pytest.raises(WaveformError, match=r"no hold before the long hold"):
+    with pytest.raises(WaveformError, match="no ordinary hold at pos full scale"):
         measure("settle", tmp_path)
 
 
