@@ -10,9 +10,8 @@ Bhasel headroom bench: saturation margins over the hold swing
 * view the other benches simulate, because the margins are read by device
 * name. Every device listed below must stay saturated: the tail, the pair,
 * the fold sinks and cascodes, the loads, the injector pair, its tail and
-* mirror outputs, the output stage and its sink gate feed, the replica and
-* the bias legs that feed the levels. Diodes and the lower devices of series
-* stacks are left out.
+* mirror outputs, the output stage, the replica and the bias legs that feed
+* the levels. Diodes and the lower devices of series stacks are left out.
 
 .param vdiff = 0
 .param forced = 0
@@ -43,10 +42,10 @@ Vph2b  ph2b   0  0
 * runs of the switch network and clkgen around an ideal amplifier gave
 * 2.06, 2.07 and 2.09 at slow_cold, typical and fast_hot. With 3 the CM
 * found here was 16 to 19 mV beyond the cm bench at slow_cold and fast_hot.
-* With 2.07 it lies within 1 mV of the middle of the cm bench's range of
-* hold CM at every corner, and 6 to 7 mV inside its worst hold, because the
-* hold CM moves with the size of the sample (signoff sim of the cm bench,
-* extracted core, and of this bench).
+* With 2.07 it lies within 1.5 mV of the middle of the cm bench's range of
+* hold CM at every corner, and 5.5 to 6.5 mV inside its worst hold, because
+* the hold CM moves with the size of the sample (signoff sim of the cm
+* bench, extracted core, and of this bench).
 *
 * With forced = 1 the virtual grounds sit at vgcm instead, and vcmfb is
 * servoed until the output CM is 0.40 V. Its tanh bounds vcmfb, because an
@@ -71,7 +70,7 @@ set num_threads=1
 * ------------------------------------------------------------------------------
 * Hold swing: zero differential and both extremes
 * ------------------------------------------------------------------------------
-set pmos = ( xota.xm0 xota.xm1p xota.xm1n xota.xm6p xota.xm6n xota.xm4p xota.xm4n xota.xm7p xota.xm7n xota.xmg5 xcmfb.xmr0 xcmfb.xmrp xcmfb.xmrn xbias.xmp2 xbias.xmp3 xbias.xmp4 )
+set pmos = ( xota.xm0 xota.xm1p xota.xm1n xota.xm6p xota.xm6n xota.xm4p xota.xm4n xota.xm7p xota.xm7n xcmfb.xmr0 xcmfb.xmrp xcmfb.xmrn xbias.xmp2 xbias.xmp3 xbias.xmp4 )
 set nmos = ( xota.xm3p xota.xm3n xota.xm5p xota.xm5n xota.xmjt xota.xmja xota.xmjb xota.xm8p xota.xm8n xbias.xmc5 )
 let margin_mv = 1e9
 set margin_device = none

@@ -58,35 +58,21 @@ XM4n  fn   vinj  vdd  vdd sg13_lv_pmos w=42u  l=1u   ng=8
 * ------------------------------------------------------------------------------
 * Output stage and compensation
 * ------------------------------------------------------------------------------
-XM7p  outp op   vdd  vdd sg13_lv_pmos w=90u  l=0.3u ng=9    $ 106 uA at gm/ID 16, gm 1.7 mS
+XM7p  outp op   vdd  vdd sg13_lv_pmos w=90u  l=0.3u ng=9    $ 113 uA at gm/ID 16, gm 1.8 mS
 XM7n  outn on   vdd  vdd sg13_lv_pmos w=90u  l=0.3u ng=9
-XM8p  outp g8p  vss  vss sg13_lv_nmos w=167.4u l=1u ng=18  $ 106 uA at a sixth of a sink unit's density, VDSAT 0.15 V at fast_hot
-XM8n  outn g8n  vss  vss sg13_lv_nmos w=167.4u l=1u ng=18
+XM8p  outp g8p  vss  vss sg13_lv_nmos w=27.9u l=1u  ng=3    $ 113 uA, three sink units
+XM8n  outn g8n  vss  vss sg13_lv_nmos w=27.9u l=1u  ng=3
 * The sink gates follow the source gates through Cb, so a falling output is
 * pulled down as hard as a rising one is pushed. With a class-A sink the
 * falling side slewed alone, and the hold CM moved with the sample size. The
-* keepers hold each sink gate at vb8 at DC and below about 1 MHz.
-XCbp  g8p  op   cap_cmim w=18.3u l=18.3u                    $ 0.5 pF against 0.66 pF of sink gate, gm8 through Cb 0.94 mS as before
+* keepers hold each sink gate at vbn at DC and below 2 MHz.
+XCbp  g8p  op   cap_cmim w=18.3u l=18.3u                    $ 0.5 pF against 0.25 pF of sink gate
 XCbn  g8n  on   cap_cmim w=18.3u l=18.3u
-XMbp  g8p  vdd  vb8  vss sg13_lv_nmos w=0.15u l=2u          $ about 0.1 Mohm
-XMbn  g8n  vdd  vb8  vss sg13_lv_nmos w=0.15u l=2u
+XMbp  g8p  vdd  vbn  vss sg13_lv_nmos w=0.15u l=2u          $ about 0.1 Mohm
+XMbn  g8n  vdd  vbn  vss sg13_lv_nmos w=0.15u l=2u
 XCcp  op   zp   cap_cmim w=51.6u l=51.6u                    $ Cc 4 pF, hold crossing near 40 MHz
 XCcn  on   zn   cap_cmim w=51.6u l=51.6u
 XRzp  zp   outp vss rppd w=2u l=5.4u                        $ Rz places the zero on the output pole
 XRzn  zn   outn vss rppd w=2u l=5.4u
-
-* ------------------------------------------------------------------------------
-* Sink gate level
-* ------------------------------------------------------------------------------
-* The sink sits 0.2 V below the hold CM at full scale, which is 0.16 V at
-* fast_hot. At vbn, three units deep in strong inversion left it in triode
-* there, so it runs wide at its own low gate level. The diode is one sink
-* finger fed by five tail units in series.
-XMg1  vg1  vbp  vdd  vdd sg13_lv_pmos w=9.5u  l=1u          $ five tail units in series, 5.2 uA
-XMg2  vg2  vbp  vg1  vdd sg13_lv_pmos w=9.5u  l=1u
-XMg3  vg3  vbp  vg2  vdd sg13_lv_pmos w=9.5u  l=1u
-XMg4  vg4  vbp  vg3  vdd sg13_lv_pmos w=9.5u  l=1u
-XMg5  vb8  vbp  vg4  vdd sg13_lv_pmos w=9.5u  l=1u
-XMg0  vb8  vb8  vss  vss sg13_lv_nmos w=9.3u  l=1u          $ one finger of XM8, which carries about 20 times the feed
 
 .ends ota

@@ -67,7 +67,7 @@ Ccm                         1.0 pF     CMFB, tail to vcmfb
 Cs                          2.0 pF     CMFB, refreshed to tail_ref - vcmb
 Tail                        314 uA     pair at gm/ID 16
 Cascode branch              70 uA      each side
-Output stage                106 uA     each side, class-AB sink through 0.5 pF
+Output stage                113 uA     each side, class-AB sink through 0.5 pF
 CM injector                 66 uA      each side at typical, mirror 1:3.5
 Injector tail level         0.26 V     slow_cold, 0.31 V at fast_hot
 V2                          0.40 V     50 uA into 8 kohm, 2 pF decoupling
@@ -402,14 +402,15 @@ table below (headroom bench, signoff sim, schematic).
 Corner       Hold CM    At rest               +0.4 V                -0.4 V
              (mV)       (mV, device)          (mV, device)          (mV, device)
 ===========  =========  ====================  ====================  ====================
-typical      +8.8       94.0, XMjt            86.9, XM8n            86.9, XM8p
-slow_cold    +46.2      39.1, XMp2            39.1, XMp2            39.1, XMp2
-fast_hot     -40.7      45.7, XM1p            13.5, XM8n            13.5, XM8p
+typical      +8.6       94.0, XMjt            34.9, XM8n            34.9, XM8p
+slow_cold    +45.8      39.1, XMp2            39.1, XMp2            39.1, XMp2
+fast_hot     -40.8      45.7, XM1n            -48.2, XM8n           -48.2, XM8p
 ===========  =========  ====================  ====================  ====================
 
-The output sink misses the row's 25 mV at fast_hot, because the swing
-leaves it 0.16 V there and no kit NMOS at its current has a VDSAT below
-0.13 V. It waits on the spread of the hold CM.
+The output sink misses the row at fast_hot, where the swing leaves it
+0.16 V. No kit NMOS at its current has a VDSAT below 0.13 V at 85 C, so
+the row waits on the spread of the hold CM (Bhasel design failures,
+section 1.28).
 
 The settling error is read 40 ns into the first hold after a full-scale
 step from the other sign, against the end of the fourth ordinary hold of
@@ -422,9 +423,9 @@ apart in the table below (settle bench, signoff sim, extracted core).
 Corner       Settling      Droop, positive   Droop, negative
              error (mV)    hold (mV/us)      hold (mV/us)
 ===========  ============  ================  ================
-typical      0.72          0.61              0.58
-slow_cold    0.43          0.39              0.39
-fast_hot     1.29          0.98              0.96
+typical      0.39          0.37              0.36
+slow_cold    0.94          0.11              0.11
+fast_hot     1.35          0.62              0.63
 ===========  ============  ================  ================
 
 6. Curves
@@ -471,7 +472,7 @@ the amplitude sweep, which comes from `make amplitude`.
 
 .. figure:: core_layout.png
 
-   The drawn core, 383 um by 88 um, from layout/core.py. The input pair is
+   The drawn core, 338 um by 91 um, from layout/core.py. The input pair is
    a common-centroid ABBA array with dummies, with the replica pair beside
    it in the same rows and orientation.
 

@@ -449,55 +449,53 @@ it, is 32 dB below the transistors at this corner.
 
 At full scale each output sits 0.2 V below the hold CM, which leaves
 0.16 V at fast_hot. The output sink XM8, three sink units with their gates
-at vbn, needed 0.21 V of VDSAT there and was 48 mV into triode, with its
+at vbn, needs 0.21 V of VDSAT there and is 48 mV into triode, with its
 output conductance about six times its saturated value (headroom bench
-over the swing, schematic). The sink now has its own gate level vb8, from
-a diode that is one finger of XM8 fed by tail units in series, and XM8
-runs wide at that low density. Cb stays at 0.5 pF, because against the
-larger gate it still gives the 0.94 mS of sink transconductance through Cb
-that the class-AB drive had before. The attempts are in the table below,
-each a hand run of the headroom bench, with the smallest margin of XM8 at
-the low end of the swing at fast_hot.
+over the swing, schematic). The sink was tried wide at its own low gate
+level vb8, from a diode that is one finger of XM8 fed by tail units in
+series, with the keepers holding each sink gate at vb8. The attempts are
+in the table below. Each margin is the smallest of XM8 at the low end of
+the swing at fast_hot (headroom bench, signoff sim, schematic), and the
+start-up count is at typical (startup bench, signoff sim, extracted core).
 
-================================================  =============  =============
-Sizing of XM8 and its feed                        XM8 current    XM8 margin at
-                                                  at typical     fast_hot
-================================================  =============  =============
-Three units at vbn, as built                      115 uA         -48 mV
-13 fingers, three tail units in series            124 uA         +3 mV
-18 fingers, four tail units in series             130 uA         +9 mV
-15 fingers, four tail units in series             109 uA         +10 mV
-16 fingers, four tail units in series             116 uA         +9 mV
-18 fingers, five tail units in series (kept)      106 uA         +13 mV
-================================================  =============  =============
+=================================================  ===========  ===========  ==========
+Sizing of XM8 and its feed                         XM8 current  XM8 margin   Start-up
+                                                   at typical   at fast_hot  (cycles)
+=================================================  ===========  ===========  ==========
+Three units at vbn, as built                       115 uA       -48 mV       10
+13 fingers, three tail units in series             124 uA       +3 mV        not run
+18 fingers, four tail units in series              130 uA       +9 mV        not run
+15 fingers, four tail units in series              109 uA       +10 mV       11
+16 fingers, four tail units in series              116 uA       +9 mV        not run
+18 fingers, five tail units in series              106 uA       +13 mV       11
+18 fingers, five in series, Cb 1.0 or 1.5 pF       106 uA       +13 mV       11
+20 fingers, five tail units in series              117 uA       not run      10
+=================================================  ===========  ===========  ==========
 
-The row's 25 mV cannot be reached at fast_hot by the sink's size. Hand runs
-of one kit NMOS at 113 uA and 85 C gave a VDSAT of no less than 0.133 V at
-any width up to 60 fingers, at 1 um and at 2 um, against the 0.16 V that
-the swing leaves. The row needs the fast_hot hold CM within about 20 mV of
-its design value, where the headroom bench finds -41 mV and the cm bench
--46 mV, so it waits on the hold CM spread (cm_spread in signoff/pending).
-With the kept sizing the row reads 86.9, 39.1 and 13.5 mV at typical,
-slow_cold and fast_hot, set by XM8 at typical and fast_hot and by the vbnc
-leg XMp2 at slow_cold.
+No sizing reaches the row's 25 mV at fast_hot. Hand runs of one kit NMOS
+at 113 uA and 85 C gave a VDSAT of no less than 0.133 V at any width up to
+60 fingers, at 1 um and at 2 um, against the 0.16 V that the swing leaves.
+The row needs the fast_hot hold CM within about 20 mV of its design value,
+where the headroom bench finds -41 mV and the cm bench -46 mV, so it waits
+on the hold CM spread (cm_spread in signoff/pending).
 
-The wider sink at lower density has more output conductance at rest
-(76 uS against 48 uS at typical), and the supply current fell by 13 uA
-(power 1.174 mW at typical, tone bench, schematic). The loop margins of the
-schematic before and after the change are in the table below (loop bench,
-signoff sim with the schematic core).
-
-===========  ==================  ==================  ==================  ==================
-Corner       pm_hold (deg)       pm_reset (deg)      pm_cm (deg)         pm_reset_cm (deg)
-===========  ==================  ==================  ==================  ==================
-typical      95.5 to 92.0        101.3 to 94.5       72.2 to 68.6        63.9 to 57.6
-slow_cold    103.2 to 98.2       111.7 to 102.7      75.4 to 72.7        67.3 to 62.6
-fast_hot     89.4 to 87.4        90.0 to 85.8        68.2 to 65.1        59.7 to 53.9
-===========  ==================  ==================  ==================  ==================
-
-The THD at fast_hot moved from -63.4 to -63.0 dBc on the schematic and from
--61.9 to -61.4 dBc on the extracted core (tone bench, signoff sim), so the
-sink's triode region was not the cause of section 1.27.
+With 18 fingers at 106 uA the supply current fell by 13 uA (1.174 mW at
+typical, tone bench, schematic) and the loop margins stayed above their
+limits (pm_hold, pm_reset, pm_cm and pm_reset_cm 86.1, 83.8, 64.1 and
+51.8 degrees at fast_hot, loop bench, extracted core), but start-up took 11
+cycles at typical and at fast_hot against 10. The hold CM then moved more
+with the size of the sample (cm bench at typical, 3.3 to 16.1 mV against
+5.4 to 14.6 mV as built), and the final approach of the start-up rippled
+by about 4 mV from hold to hold. A larger Cb did not change it, and the
+ripple and the count followed the output-stage current: 20 fingers at
+117 uA gave 10 cycles and a CM range of 1.1 to 11.6 mV. That sizing needs
+about 10 uA more than the circuit as built, which puts the power at about
+1.20 mW at typical (estimated from the operating-point current), against
+1.19 mW as built and a limit of 1.2 mW. The THD at fast_hot did not
+improve with the wider sink (-63.4 and -63.0 dBc before and after on the
+schematic, -61.9 and -61.4 dBc on the extracted core), so the sink's
+triode region is not the cause of section 1.27. The sink stays as built,
+and the headroom row stands in signoff/pending at fast_hot.
 
 2. Benches and tools
 ====================
@@ -687,47 +685,53 @@ output CM moves by about twice the virtual-ground CM plus the share that
 the plates' own capacitance holds. Hand runs of the switch network and
 clkgen, with an ideal amplifier holding the virtual grounds at 0 and
 +-30 mV, gave 2.06, 2.07 and 2.09 for that factor at slow_cold, typical and
-fast_hot. With 2.07 the bench's hold CM is 8.8, 46.2 and -40.7 mV, within
-1 mV of the middle of the cm bench's range at each corner (3.3 to 16.1,
-39.3 to 52.5 and -46.6 to -33.8 mV, signoff sim, extracted core). The cm
-bench's worst hold lies 6 to 7 mV further out, because the hold CM moves
-with the size of the sample.
+fast_hot. With 2.07 the bench's hold CM is 8.6, 45.8 and -40.8 mV, within
+1.5 mV of the middle of the cm bench's range at each corner (5.4 to 14.6,
+42.4 to 52.3 and -46.4 to -37.6 mV, signoff sim, extracted core). The cm
+bench's worst hold lies 5.5 to 6.5 mV further out, because the hold CM
+moves with the size of the sample.
 
 2.13 Settling read against a frozen hold
 ----------------------------------------
 
 The settle bench read the error 40 ns into a long frozen hold against the
-value 2 ns before that hold ended. A frozen hold droops, and within one
-hold the output is settled to about 0.1 mV by 40 ns, so the reading was
-mostly droop. The bench now steps the input between runs of ordinary
+value 2 ns before that hold ended. A frozen hold droops, and at typical
+the output has settled within its hold by 40 ns, so the reading was mostly
+droop. The bench now steps the input between runs of ordinary
 full-scale holds. The error is the value 40 ns into the first hold after a
 step from the other full scale, less the value at the end of the fourth
 ordinary hold after it, both on the ADC capacitors while the ADC tracks. The
-fourth hold lies within about 0.02 mV of the value that later holds reach
-at typical. The long holds remain, one of each sign, and give the droop as
-its own figure.
+long holds remain, one of each sign, and give the droop as its own figure.
 
-Read this way the error is no longer small, because the S/H remembers the
-previous sample from one hold to the next. At typical the first hold after
-a step ends 0.57 to 0.60 mV beyond the settled value, and the difference
-falls by about 0.4 a cycle. Its cause has not been traced. At fast_hot the
-reset level at ph1e keeps 0.7 to 1.1 mV of the previous sample, so the
-first hold after a step carries the other sign's share and ends about
-1.4 mV short. The table below gives the figures of the circuit of this
-revision (signoff sim of the settle bench, extracted core).
+Read this way the error holds what the S/H keeps of the previous sample
+from one hold to the next, as well as the settling within the hold. The
+held values after each step, read on the circuit as built, show three
+different cases.
+
+- At typical the step hold has settled by 40 ns, but it ends 0.39 mV
+  beyond the settled value, and the difference falls by a factor of
+  about 3 each cycle.
+- At slow_cold the step hold still moves by 0.28 mV after 40 ns, it ends
+  0.7 mV short of the settled value, and the difference falls by about
+  half each cycle.
+- At fast_hot the reset level at ph1e keeps 0.7 to 0.9 mV of the previous
+  sample, so the first hold after a step carries the other sign's share
+  and ends 1.4 mV short. The second hold has settled.
+
+The fourth ordinary hold lies within 0.05 mV of the values that later
+holds reach at every corner. The figures are in the table below (signoff
+sim of the settle bench, extracted core). The causes of the memory at
+typical and slow_cold have not been traced.
 
 ===========  ========  =============  =============  ==============  ==============
 Corner       error     error, pos     error, neg     droop, pos      droop, neg
              (mV)      (mV)           (mV)           (mV/us)         (mV/us)
 ===========  ========  =============  =============  ==============  ==============
-typical      0.72      +0.72          -0.65          0.61            0.58
-slow_cold    0.43      +0.43          -0.08          0.39            0.39
-fast_hot     1.29      -1.23          +1.29          0.98            0.96
+typical      0.39      +0.39          -0.39          0.37            0.36
+slow_cold    0.94      -0.08          +0.94          0.11            0.11
+fast_hot     1.35      -1.35          +1.34          0.62            0.63
 ===========  ========  =============  =============  ==============  ==============
 
-The circuit before the sink change of section 1.28 gives 1.37 mV at
-fast_hot with the same bench, against 0.62 mV from the frozen-hold reading
-of the last sign-off run, so the miss comes from the reading and not from
-that change. The droop at fast_hot rose from 0.61 to 0.97 mV/us with the
-wider sink. The settling row at fast_hot stands in signoff/pending until
-the reset level stops carrying the previous sample.
+The frozen-hold reading of the last sign-off run gave 0.46, 0.74 and
+0.62 mV on the same circuit. The settling row at fast_hot stands in
+signoff/pending until the reset level stops carrying the previous sample.

@@ -32,16 +32,10 @@ MOS = [
     ("XM4n",  "pmos", "fn",       "vinj",  "vdd",      42,    1,    8),
     ("XM7p",  "pmos", "outp",     "op",    "vdd",      90,    0.3,  9),
     ("XM7n",  "pmos", "outn",     "on",    "vdd",      90,    0.3,  9),
-    ("XM8p",  "nmos", "outp",     "g8p",   "vss",      167.4, 1,    18),
-    ("XM8n",  "nmos", "outn",     "g8n",   "vss",      167.4, 1,    18),
-    ("XMbp",  "nmos", "g8p",      "vdd",   "vb8",      0.15,  2,    1),
-    ("XMbn",  "nmos", "g8n",      "vdd",   "vb8",      0.15,  2,    1),
-    ("XMg1",  "pmos", "vg1",      "vbp",   "vdd",      9.5,   1,    1),
-    ("XMg2",  "pmos", "vg2",      "vbp",   "vg1",      9.5,   1,    1),
-    ("XMg3",  "pmos", "vg3",      "vbp",   "vg2",      9.5,   1,    1),
-    ("XMg4",  "pmos", "vg4",      "vbp",   "vg3",      9.5,   1,    1),
-    ("XMg5",  "pmos", "vb8",      "vbp",   "vg4",      9.5,   1,    1),
-    ("XMg0",  "nmos", "vb8",      "vb8",   "vss",      9.3,   1,    1),
+    ("XM8p",  "nmos", "outp",     "g8p",   "vss",      27.9,  1,    3),
+    ("XM8n",  "nmos", "outn",     "g8n",   "vss",      27.9,  1,    3),
+    ("XMbp",  "nmos", "g8p",      "vdd",   "vbn",      0.15,  2,    1),
+    ("XMbn",  "nmos", "g8n",      "vdd",   "vbn",      0.15,  2,    1),
     ("XMr0",  "pmos", "tail_ref", "vbp",   "rs",       9.5,   1,    1),
     ("XMr1",  "pmos", "rs",       "vbp",   "vdd",      9.5,   1,    1),
     ("XMrp",  "pmos", "fr",       "vss",   "tail_ref", 6.67,  0.3,  1),
@@ -84,11 +78,9 @@ PORTS = ["vdd", "vss", "gp", "gn", "outp", "outn", "tail", "tail_ref", "vcmb", "
 # the channel, reached by Metal3 straps from the PMOS row and Metal5 straps
 # from the NMOS row, so no two straps ever cross.
 PMOS_ROW = ["XM7p", "XM6p", "XM4p", "XMkp", "pair", "replica", "XMr0", "XMr1", "XM0",
-            "XMkn", "XM4n", "XM6n", "XM7n", "XMd", "XMdd", "XMg1", "XMg2", "XMg3", "XMg4", "XMg5",
-            "XS1p", "XS2p", "XS3p", "XS4p"]
+            "XMkn", "XM4n", "XM6n", "XM7n", "XMd", "XMdd", "XS1p", "XS2p", "XS3p", "XS4p"]
 NMOS_ROW = ["XM8p", "XM3p", "XM5p", "XRzp", "XMjt", "XMja", "XMjb", "XMrd", "XM5n", "XM3n",
-            "XM8n", "XRzn", "XS1n", "XS2n", "XS3n", "XS4n", "XMbp", "XMbn", "XMg0", "XCcp", "XCcn", "XCbp",
-            "XCbn", "XCcm", "XCs"]
+            "XM8n", "XRzn", "XS1n", "XS2n", "XS3n", "XS4n", "XMbp", "XMbn", "XCcp", "XCcn", "XCbp", "XCbn", "XCcm", "XCs"]
 
 # Common-centroid order of the input pair in two-finger units, A for XM1p
 PAIR_ORDER = "ABBA"
