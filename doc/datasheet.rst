@@ -52,9 +52,10 @@ level-shift capacitor C2, so the output rests at V2 above the virtual
 ground. The early phase ph1e opens S2 and S3 before S1 and the reset loop
 open, which freezes the sampled charge. In ph2 the bottom plates of C1 and
 Cf join the virtual ground, the two C1 input plates are shorted together,
-and C2 is recharged to V2. The differential charge of C1 moves onto Cf,
-and the output common mode is V2 plus three times the virtual-ground common
-mode in both phases.
+and C2 is recharged to V2. The differential charge of C1 moves onto Cf.
+The output common mode is V2 above the virtual ground in reset, and in
+hold V2 plus about 2.1 times the virtual-ground common mode, because the
+shorted input plates float and follow the virtual ground through C1.
 
 The capacitors and main currents of the circuit are given in the
 table below.
@@ -484,6 +485,43 @@ README's table of results is the same table.
 
 .. end of results table
 
+The headroom row is read with the opamp, its CMFB and the bias at the hold
+operating point, at the corner's own hold CM, with the outputs at rest and
+with 0.4 V of differential either way. The hold CM comes from the CMFB's
+steady state and the charge relation of the hold (Bhasel design failures,
+section 2.14). The margins of the circuit of this revision are in the
+table below (headroom bench, signoff sim, schematic).
+
+===========  =========  ====================  ====================  ====================
+Corner       Hold CM    At rest               +0.4 V                -0.4 V
+             (mV)       (mV, device)          (mV, device)          (mV, device)
+===========  =========  ====================  ====================  ====================
+typical      +8.6       94.0, XMjt            34.9, XM8n            34.9, XM8p
+slow_cold    +45.8      39.1, XMp2            39.1, XMp2            39.1, XMp2
+fast_hot     -40.8      45.7, XM1n            -48.2, XM8n           -48.2, XM8p
+===========  =========  ====================  ====================  ====================
+
+The output sink misses the row at fast_hot, where the swing leaves it
+0.16 V. No kit NMOS at its current has a VDSAT below 0.13 V at 85 C, so
+the row waits on the spread of the hold CM (Bhasel design failures,
+section 1.30).
+
+The settling error is read 40 ns into the first hold after a full-scale
+step from the other sign, against the end of the fourth ordinary hold of
+the same input, on the ADC capacitors while the ADC tracks. It therefore
+holds what the S/H keeps of the previous sample as well as the settling
+within the hold. A hold frozen by test_hold droops, and the droop is given
+apart in the table below (settle bench, signoff sim, extracted core).
+
+===========  ============  ================  ================
+Corner       Settling      Droop, positive   Droop, negative
+             error (mV)    hold (mV/us)      hold (mV/us)
+===========  ============  ================  ================
+typical      0.39          0.37              0.36
+slow_cold    0.94          0.11              0.11
+fast_hot     1.35          0.62              0.63
+===========  ============  ================  ================
+
 6. Curves
 =========
 
@@ -674,8 +712,9 @@ V2 is then no longer a ratio of resistors. The iref pin must therefore be
 the bandgap voltage over an rppd resistor, and the fixed-iref case stands in
 signoff/pending.
 
-The hold_cm column and the mismatch figures below come from the cm bench
-as it then stood, started from the latched operating point. It now starts
+The settling column comes from the earlier reading against the end of a
+frozen hold. The hold_cm column and the mismatch figures below come from the
+cm bench as it then stood, started from the latched operating point. It now starts
 from zero, which at slow_cold reads 52.3 mV where the old start read
 79.2 mV on this circuit (Bhasel design failures, section 2.10). The
 crossings and the mismatch run have not been repeated with the new start.

@@ -522,6 +522,59 @@ recovery, which keeps 0.65 to 0.7 of its error a cycle against the third
 that the ratio of Cs to Ccm should give. The count meets the limit of 10
 at every corner, but not the aim of 8 at slow_cold and fast_hot.
 
+1.30 Output sink in triode at the low end of the hold swing
+-----------------------------------------------------------
+
+At full scale each output sits 0.2 V below the hold CM, which leaves
+0.16 V at fast_hot. The output sink XM8, three sink units with their gates
+at vbn, needs 0.21 V of VDSAT there and is 48 mV into triode, with its
+output conductance about six times its saturated value (headroom bench
+over the swing, schematic). The sink was tried wide at its own low gate
+level vb8, from a diode that is one finger of XM8 fed by tail units in
+series, with the keepers holding each sink gate at vb8. The attempts are
+in the table below. Each margin is the smallest of XM8 at the low end of
+the swing at fast_hot (headroom bench, signoff sim, schematic), and the
+start-up count is at typical (startup bench, signoff sim, extracted core).
+
+=================================================  ===========  ===========  ==========
+Sizing of XM8 and its feed                         XM8 current  XM8 margin   Start-up
+                                                   at typical   at fast_hot  (cycles)
+=================================================  ===========  ===========  ==========
+Three units at vbn, as built                       115 uA       -48 mV       10
+13 fingers, three tail units in series             124 uA       +3 mV        not run
+18 fingers, four tail units in series              130 uA       +9 mV        not run
+15 fingers, four tail units in series              109 uA       +10 mV       11
+16 fingers, four tail units in series              116 uA       +9 mV        not run
+18 fingers, five tail units in series              106 uA       +13 mV       11
+18 fingers, five in series, Cb 1.0 or 1.5 pF       106 uA       +13 mV       11
+20 fingers, five tail units in series              117 uA       not run      10
+=================================================  ===========  ===========  ==========
+
+No sizing reaches the row's 25 mV at fast_hot. Hand runs of one kit NMOS
+at 113 uA and 85 C gave a VDSAT of no less than 0.133 V at any width up to
+60 fingers, at 1 um and at 2 um, against the 0.16 V that the swing leaves.
+The row needs the fast_hot hold CM within about 20 mV of its design value,
+where the headroom bench finds -41 mV and the cm bench -46 mV, so it waits
+on the hold CM spread (cm_spread in signoff/pending).
+
+With 18 fingers at 106 uA the supply current fell by 13 uA (1.174 mW at
+typical, tone bench, schematic) and the loop margins stayed above their
+limits (pm_hold, pm_reset, pm_cm and pm_reset_cm 86.1, 83.8, 64.1 and
+51.8 degrees at fast_hot, loop bench, extracted core), but start-up took 11
+cycles at typical and at fast_hot against 10. The hold CM then moved more
+with the size of the sample (cm bench at typical, 3.3 to 16.1 mV against
+5.4 to 14.6 mV as built), and the final approach of the start-up rippled
+by about 4 mV from hold to hold. A larger Cb did not change it, and the
+ripple and the count followed the output-stage current: 20 fingers at
+117 uA gave 10 cycles and a CM range of 1.1 to 11.6 mV. That sizing needs
+about 10 uA more than the circuit as built, which puts the power at about
+1.20 mW at typical (estimated from the operating-point current), against
+1.19 mW as built and a limit of 1.2 mW. The THD at fast_hot did not
+improve with the wider sink (-63.4 and -63.0 dBc before and after on the
+schematic, -61.9 and -61.4 dBc on the extracted core), so the sink's
+triode region is not the cause of section 1.27. The sink stays as built,
+and the headroom row stands in signoff/pending at fast_hot.
+
 2. Benches and tools
 ====================
 
@@ -732,3 +785,66 @@ place of the pattern in the last 64 holds, and the final level is their
 mean. The record is 96 holds a rail, at a 0.5 ns step limit, which gave the
 same counts as 0.2 ns and V2 at cycle 10 within 0.1 mV in hand runs of the
 deck.
+
+2.14 Hold CM of the headroom bench
+----------------------------------
+
+The headroom bench over the swing first set the virtual-ground CM from
+Vout,CM = V2 + 3 VG,CM, which holds for input plates kept at the input CM.
+It then put the hold CM at 68 and -65 mV at slow_cold and fast_hot, 16 to
+19 mV beyond the cm bench. In hold the two C1 input plates are only shorted
+together, so they float and follow the virtual ground through C1, and the
+output CM moves by about twice the virtual-ground CM plus the share that
+the plates' own capacitance holds. Hand runs of the switch network and
+clkgen, with an ideal amplifier holding the virtual grounds at 0 and
++-30 mV, gave 2.06, 2.07 and 2.09 for that factor at slow_cold, typical and
+fast_hot. With 2.07 the bench's hold CM is 8.6, 45.8 and -40.8 mV, within
+1.5 mV of the middle of the cm bench's range at each corner (5.4 to 14.6,
+42.4 to 52.3 and -46.4 to -37.6 mV, signoff sim, extracted core). The cm
+bench's worst hold lies 5.5 to 6.5 mV further out, because the hold CM
+moves with the size of the sample.
+
+2.15 Settling read against a frozen hold
+----------------------------------------
+
+The settle bench read the error 40 ns into a long frozen hold against the
+value 2 ns before that hold ended. A frozen hold droops, and at typical
+the output has settled within its hold by 40 ns, so the reading was mostly
+droop. The bench now steps the input between runs of ordinary
+full-scale holds. The error is the value 40 ns into the first hold after a
+step from the other full scale, less the value at the end of the fourth
+ordinary hold after it, both on the ADC capacitors while the ADC tracks. The
+long holds remain, one of each sign, and give the droop as its own figure.
+
+Read this way the error holds what the S/H keeps of the previous sample
+from one hold to the next, as well as the settling within the hold. The
+held values after each step, read on the circuit as built, show three
+different cases.
+
+- At typical the step hold has settled by 40 ns, but it ends 0.39 mV
+  beyond the settled value, and the difference falls by a factor of
+  about 3 each cycle.
+- At slow_cold the step hold still moves by 0.28 mV after 40 ns, it ends
+  0.7 mV short of the settled value, and the difference falls by about
+  half each cycle.
+- At fast_hot the reset level at ph1e keeps 0.7 to 0.9 mV of the previous
+  sample, so the first hold after a step carries the other sign's share
+  and ends 1.4 mV short. The second hold has settled.
+
+The fourth ordinary hold lies within 0.05 mV of the values that later
+holds reach at every corner. The figures are in the table below (signoff
+sim of the settle bench, extracted core). The causes of the memory at
+typical and slow_cold have not been traced.
+
+===========  ========  =============  =============  ==============  ==============
+Corner       error     error, pos     error, neg     droop, pos      droop, neg
+             (mV)      (mV)           (mV)           (mV/us)         (mV/us)
+===========  ========  =============  =============  ==============  ==============
+typical      0.39      +0.39          -0.39          0.37            0.36
+slow_cold    0.94      -0.08          +0.94          0.11            0.11
+fast_hot     1.35      -1.35          +1.34          0.62            0.63
+===========  ========  =============  =============  ==============  ==============
+
+The frozen-hold reading of the last sign-off run gave 0.46, 0.74 and
+0.62 mV on the same circuit. The settling row at fast_hot stands in
+signoff/pending until the reset level stops carrying the previous sample.
