@@ -65,11 +65,13 @@ XM8n  outn g8n  vss  vss sg13_lv_nmos w=27.9u l=1u  ng=3
 * The sink gates follow the source gates through Cb, so a falling output is
 * pulled down as hard as a rising one is pushed. With a class-A sink the
 * falling side slewed alone, and the hold CM moved with the sample size. The
-* keepers hold each sink gate at vbn at DC and below 2 MHz.
+* keepers hold each sink gate at vbn at DC and below about 6 MHz. With the
+* corner at 2 MHz its slow tail still held the hold 1.2 mV short of its
+* settled value 40 ns after a full-scale step at slow_cold.
 XCbp  g8p  op   cap_cmim w=18.3u l=18.3u                    $ 0.5 pF against 0.25 pF of sink gate
 XCbn  g8n  on   cap_cmim w=18.3u l=18.3u
-XMbp  g8p  vdd  vbn  vss sg13_lv_nmos w=0.15u l=2u          $ about 0.1 Mohm
-XMbn  g8n  vdd  vbn  vss sg13_lv_nmos w=0.15u l=2u
+XMbp  g8p  vdd  vbn  vss sg13_lv_nmos w=0.15u l=0.7u        $ about 35 kohm
+XMbn  g8n  vdd  vbn  vss sg13_lv_nmos w=0.15u l=0.7u
 XCcp  op   zp   cap_cmim w=51.6u l=51.6u                    $ Cc 4 pF, hold crossing near 40 MHz
 XCcn  on   zn   cap_cmim w=51.6u l=51.6u
 XRzp  zp   outp vss rppd w=2u l=5.4u                        $ Rz places the zero on the output pole

@@ -97,7 +97,7 @@ plates move at a pace that the opamp follows. Shorted dummies on gp and gn
 take back the channel charge that S6 and S8 release when ph2 falls.
 
 The timing of the ph2 to ph1 change is given in the table below, in ns
-after the rising clk edge (whole circuit, schematic, sumnode bench with
+after the rising clk edge (whole circuit, extracted core, sumnode bench with
 the phases saved). The ADC sampler opens on the track signal, ph2 AND NOT
 clk, ahead of the ph2 falling edge that the same clk edge starts.
 
@@ -511,15 +511,16 @@ step from the other sign, against the end of the fourth ordinary hold of
 the same input, on the ADC capacitors while the ADC tracks. It therefore
 holds what the S/H keeps of the previous sample as well as the settling
 within the hold. A hold frozen by test_hold droops, and the droop is given
-apart in the table below (settle bench, signoff sim, extracted core).
+apart in the table below (settle bench, signoff sim, extracted core, with
+the 0.7 um sink-gate keepers of this revision).
 
 ===========  ============  ================  ================
 Corner       Settling      Droop, positive   Droop, negative
              error (mV)    hold (mV/us)      hold (mV/us)
 ===========  ============  ================  ================
-typical      0.39          0.37              0.36
-slow_cold    0.94          0.11              0.11
-fast_hot     1.35          0.62              0.63
+typical      0.46          0.70              0.69
+slow_cold    0.65          1.05              1.05
+fast_hot     0.15          0.75              0.72
 ===========  ============  ================  ================
 
 6. Curves

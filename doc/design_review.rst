@@ -462,8 +462,13 @@ to the redrawn core, which are not built yet, and name those as their test.
        24, 40 and 80 holds at typical), and V2 was 388 mV at cycle 10 at
        slow_cold.
      - high
-     - See section 9 and the startup rows.
-     - Rows startup and startup_level at every corner.
+     - Each hold is compared with the hold at the same place of the 64-hold
+       pattern in the last 64 holds of a 96-hold record, and the final level
+       is their mean. A pull-up into V2 turns on below 85 % of its level
+       and off above 96 %, from a replica of the V2 leg at 1/40. V2 is
+       printed at cycles 3 and 10.
+     - Rows startup and startup_level at every corner; measurement tests on
+       80 to 128 holds, shifted windows and rippled cases.
    * - R23
      - When ph1 rose, S4 joined C2's bottom plate at V2 to an output still
        at its held value, and the low half's summing node fell to -174 mV
@@ -487,8 +492,12 @@ to the redrawn core, which are not built yet, and name those as their test.
      - The output sink M8 is in triode at the low hold extreme at
        fast_hot, and the headroom row checked zero differential only.
      - medium
-     - See the headroom rows.
-     - Row headroom over the swing.
+     - The headroom bench now checks every device with both outputs at
+       their hold extremes and the corner's own hold CM. No sizing of the
+       sink reaches 25 mV at fast_hot (Bhasel design failures, section
+       1.30), because no kit NMOS at its current has a VDSAT below 0.133 V
+       at 85 C; the row waits on the spread of the hold CM.
+     - Row headroom over the swing, pending at fast_hot.
    * - R26
      - The replica is a separate block beside the input pair, and tail and
        vcmfb are long unshielded rails.
@@ -513,8 +522,10 @@ to the redrawn core, which are not built yet, and name those as their test.
    * - R29
      - The settling figure was mostly the droop of the frozen long hold.
      - low
-     - See the settle bench.
-     - Row settling.
+     - The error is read against the end of the fourth ordinary hold of the
+       same full-scale input, and the droop of the frozen hold is printed
+       apart (datasheet, section 5).
+     - Row settling; tests with 4, 5 and 9 ordinary holds.
    * - R30
      - The mux's lv transmission gates sit on the analog pad of a 3.3 V IO
        cell.
@@ -624,16 +635,19 @@ review. It worked the cases by hand and with four small runs of its own
      - high
      - S7 closes in two steps, the narrow one first and the full-width one
        4 to 5 ns after ph2 rises, so for most of the hold S7 is as wide as
-       before. The output sink's noise follows its gm (section 10). The
-       noise row stays unmet in this revision, and the noise bench was run
-       on this circuit only in the whole sign-off run.
+       before. The output sink was not widened (N4). The noise estimate of
+       this revision reads 201 uV at slow_cold, 85 C, as before (noise
+       bench, signoff sim, extracted core), and the row stays unmet.
      - Row noise, pending.
    * - N4
      - Widening the output sink cannot give 25 mV of margin at the low
        hold extreme at fast_hot.
      - medium
-     - See section 10.
-     - Row headroom over the swing.
+     - Confirmed. A sink of 18 fingers at its own gate level reached +13 mV
+       and cost a start-up cycle; at 20 fingers it needs about 10 uA over the
+       power budget. The sink stays as built and the row is pending until
+       the hold CM at fast_hot is within about 20 mV of design.
+     - Row headroom over the swing, pending.
    * - N5
      - Equal dwells in two freezes hold only for a tck locked to the S/H
        clock; a 330 ns tck can differ by 90 ns of dwell, or 1.1 to 1.7 mV.
@@ -661,5 +675,11 @@ review. It worked the cases by hand and with four small runs of its own
        memory of the previous sample, and the end of an ordinary hold hides
        slow tails.
      - medium
-     - See section 10.
-     - Row settling.
+     - The reference is the fourth ordinary hold after a step from the
+       other full scale, so both holds carry the same memory, and the droop
+       of the frozen hold is printed apart. On the circuit without the
+       pre-reset this reading gave 1.35 mV at fast_hot, because the reset
+       level kept 0.7 to 0.9 mV of the previous sample; the figures of this
+       revision are in the characteristics.
+     - Row settling at every corner; tests with a known tail and more
+       ordinary holds.

@@ -449,11 +449,12 @@ it, is 32 dB below the transistors at this corner.
 
 THD at fast_hot was -61.9 dBc, a memory of the last sample stored in the
 reset level (section 1.27 and the design review, R23). A bench of the
-summing nodes (sumnode, whole circuit, schematic core) gave the lowest
+summing nodes (sumnode, whole circuit, extracted core) gave the lowest
 voltage of gp and gn after each phase change, and the attempts below were
-run on copies of it at typical and fast_hot. The first three drove the new
-switches from bench sources, since the core is simulated as extracted and
-a device added to its netlist alone never reaches the run.
+run on copies of it at typical and fast_hot. The four attempts after the
+first drove the new switches from bench sources, and the op to on switch
+was drawn into the core's layout for them, since the core is simulated as
+extracted and a device added to its netlist alone never reaches the run.
 
 ======================================================  ===============  ===============
 Attempt                                                 Reset change     Hold change
@@ -482,7 +483,7 @@ input plate and takes the bottom plate to -0.38 V at fast_hot for about
 0.7 ns. Dummies for S1 removed that and the hold-change dip, but THD at
 fast_hot fell from -70.5 to -68.3 dBc and the power rose by 5 uW, so they
 were not kept. THD at fast_hot with the built circuit is -70.5 dBc and at
-typical -98.5 dBc (tone bench, schematic core, before the dummy gate
+typical -98.5 dBc (tone bench, extracted core, before the dummy gate
 change for the typical figure).
 
 1.29 V2 and the start-up count
@@ -574,6 +575,41 @@ improve with the wider sink (-63.4 and -63.0 dBc before and after on the
 schematic, -61.9 and -61.4 dBc on the extracted core), so the sink's
 triode region is not the cause of section 1.27. The sink stays as built,
 and the headroom row stands in signoff/pending at fast_hot.
+
+1.31 Slow settling tail at slow_cold
+------------------------------------
+
+Read against the end of the fourth ordinary hold of the same input
+(section 2.15), the hold 40 ns after a full-scale step at slow_cold was
+1.27 mV short of its settled value on the circuit with the pre-reset, and
+still moved by 0.3 mV between 40 and 45 ns and by 0.5 mV over the next four
+holds. The attempts below are runs of the settle bench at slow_cold
+(signoff sim, extracted core).
+
+===============================================================  ==========
+Attempt                                                          Error (mV)
+===============================================================  ==========
+As built with the pre-reset                                      1.27
+Narrow S7 twice as wide (2 um by 0.5 um)                         1.21
+S7 in one step on ph2, as before                                 1.18
+pr ending about 2 ns earlier (nine delay cells instead of 13)    1.19
+Sink-gate keepers 0.5 um long instead of 2 um                    0.50
+Sink-gate keepers 1 um long                                      0.99
+Sink-gate keepers 0.7 um long (built)                            0.65
+===============================================================  ==========
+
+The keepers that hold the class-AB sink gates at vbn set a corner near
+2 MHz, and its pole-zero doublet left a tail of about 20 ns in every step.
+A shorter keeper moves the corner up and the tail in, but at 0.5 um the
+hold overshot by 0.91 mV at typical, against 0.07 mV at 1 um and 0.46 mV
+at 0.7 um. At 0.7 um the keepers are about 35 kohm and the settling error
+is 0.46, 0.65 and 0.15 mV at typical, slow_cold and fast_hot. With 0.5 um
+keepers the loop margins at fast_hot stayed at 87.9, 88.1, 65.0 and 57.2
+degrees (pm_hold, pm_reset, pm_cm, pm_reset_cm), the hold CM at typical
+spanned 4.6 to 13.0 mV over the envelope of the tone, start-up took 9 and
+10 cycles at typical and slow_cold, and THD at fast_hot was -72.1 dBc
+(loop, cm, startup and tone benches, signoff sim, extracted core). The
+0.7 um keepers are judged by the whole sign-off run.
 
 2. Benches and tools
 ====================

@@ -5,7 +5,9 @@ front end of the 10-bit ADC of a low-power microcontroller. It samples at
 10 MS/s with a 0.8 Vpp differential swing from a 1.2 V core rail (1.08 V to
 1.32 V, 0 C to 85 C). The output common mode is held by a virtual-ground CMFB,
 which senses the input pair's tail node against a replica pair and steers
-bounded current injectors in the folded-cascode opamp. The circuit is sg13_lv
+bounded current injectors in the folded-cascode opamp. At the end of each
+hold a pre-reset shorts the outputs and the opamp's Miller nodes, so the
+reset starts without a kick on the summing nodes. The circuit is sg13_lv
 MOS, cap_cmim and rppd throughout, with kit standard cells for the clock
 phases and the test decoder. The core (opamp, tail-node detector and
 replica pair) is drawn by a script, and every whole-circuit bench simulates
@@ -39,8 +41,8 @@ records.
 | ota | circuit/ota.spice | folded-cascode two-stage opamp with bounded CM injectors |
 | cmfb | circuit/cmfb.spice | replica pair and switched-capacitor virtual-ground CMFB |
 | core | circuit/core.spice, layout/core.py | ota and cmfb, drawn as one layout cell |
-| switches | circuit/switches.spice | sampling, reset and hold switches, C1, Cf, C2 |
-| clkgen | circuit/clkgen.spice | ph1, ph1e, ph2 and complements from kit standard cells |
+| switches | circuit/switches.spice | sampling, reset and hold switches, output pre-reset, C1, Cf, C2 |
+| clkgen | circuit/clkgen.spice | ph1, ph1e, ph2, complements, pre-reset pr and late ph2d from kit standard cells |
 | testmux | circuit/testmux.spice | outp, outn, tail or tail_ref onto the analog pad |
 | bhasel | circuit/bhasel.spice | top level |
 | bhasel_ctrl | rtl/bhasel_ctrl.sv, flow/ | test controller, taken through the stock OpenROAD flow |
