@@ -7,23 +7,10 @@ import pytest
 
 from bhasel.post import measure
 from bhasel.waveform import WaveformError
+from test_figures import clock, write_dat
 
 STEP   = 0.05                                   # ns
-VDD    = 1.2
 CYCLES = 20
-
-
-def write_dat(path, columns):
-    data = np.column_stack(list(columns.values()))
-    np.savetxt(path, data, fmt="%.12e", header=" ".join(columns), comments="")
-
-
-def clock(time, intervals):
-    corners, levels = [time[0]], [0.0]
-    for rise, fall in intervals:
-        corners += [rise, rise + 0.2, fall, fall + 0.2]
-        levels += [0.0, VDD, VDD, 0.0]
-    return np.interp(time, corners, levels)
 
 
 def dip(time, at, depth, width=2.0):
