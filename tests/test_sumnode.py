@@ -77,6 +77,16 @@ def test_worst_cycle_in_either_half_of_the_record(tmp_path):
     assert figures["reset_min_ns"] == pytest.approx(1703, abs=0.1)
 
 
+@pytest.mark.parametrize("cycles", [20, 32])
+def test_longer_record_same_figures(tmp_path, cycles):
+    resets = flat(0.030, 0.070)[:1] * cycles
+    holds = [(0.110, 0.050)] * cycles
+    sumnode_bench(tmp_path / "sumnode.dat", resets, holds, cycles=cycles)
+    figures = run(tmp_path)
+    assert figures["reset_min_mv"] == pytest.approx(-70, abs=0.5)
+    assert figures["hold_min_mv"] == pytest.approx(-110, abs=0.5)
+
+
 def test_start_is_skipped(tmp_path):
     resets = flat(0.020, 0.020)
     resets[3] = (0.400, 0.400)
