@@ -37,9 +37,9 @@ Rgn    gn     0  1meg
 
 .control
 set num_threads=1
-tran 0.1n 260n
-meas tran ph2_rise when v(ph2)={vdd/2} rise=1 td=190n
-meas tran clk_rise when v(clk)={vdd/2} rise=1 td=210n
+tran 0.1n 460n
+meas tran ph2_rise when v(ph2)={vdd/2} rise=1 td=390n
+meas tran clk_rise when v(clk)={vdd/2} rise=1 td=410n
 let hold_time_s = clk_rise - ph2_rise
 echo "hold_time_s = $&hold_time_s"
 .endc

@@ -609,7 +609,11 @@ degrees (pm_hold, pm_reset, pm_cm, pm_reset_cm), the hold CM at typical
 spanned 4.6 to 13.0 mV over the envelope of the tone, start-up took 9 and
 10 cycles at typical and slow_cold, and THD at fast_hot was -72.1 dBc
 (loop, cm, startup and tone benches, signoff sim, extracted core). The
-0.7 um keepers are judged by the whole sign-off run.
+0.7 um keepers are judged by the whole sign-off run. In the clean-clone
+run they gave 0.47, 0.63 and 0.16 mV, but the model bench's block run of
+the static hold loop at slow_cold then moved 1.1 mV between 35 and 45 ns
+after its step, against the bench's own 1 mV settle check, and stopped the
+model bench there. It is listed in signoff/pending.
 
 2. Benches and tools
 ====================
@@ -884,3 +888,13 @@ fast_hot     1.35      -1.35          +1.34          0.62            0.63
 The frozen-hold reading of the last sign-off run gave 0.46, 0.74 and
 0.62 mV on the same circuit. The settling row at fast_hot stands in
 signoff/pending until the reset level stops carrying the previous sample.
+
+2.16 Hold time measured before the first ph1
+--------------------------------------------
+
+The model bench's clock deck starts the phase generator from its operating
+point and measured the hold time from the first ph2 rising edge after
+190 ns. At fast_hot, with the pre-reset logic added, the generator made its
+first ph1 only after that window, the measure failed and the model bench
+stopped (clean-clone sign-off run). The deck now runs to 460 ns and
+measures after 390 ns, and a hand run of it at fast_hot gave 48.4 ns.
