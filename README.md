@@ -101,8 +101,8 @@ signoff/pending with their best figure and reason.
 The generated table above is still that of the previous revision's run.
 Its generator needs the model's parameters at every corner, and the
 clean-clone run of this revision (`.ci/run`, extracted core) stopped the
-model bench at slow_cold and fast_hot (bhasel:spec:s1_resistance in
-signoff/pending). The figures of that run, read from its
+model bench at slow_cold and fast_hot. The fast_hot stop is mended and the
+slow_cold one stands as bhasel:spec:s1_resistance in signoff/pending. The figures of that run, read from its
 build/signoff/bhasel/spec/values.csv, are given below for the rows that
 this revision changed.
 
