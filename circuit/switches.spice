@@ -37,7 +37,6 @@ XS1p  ap   ph1p     inp  vss sg13_lv_nmos w=180u l=0.13u ng=18   $ 15 ohm at a 0
 XS1n  an   ph1n     inn  vss sg13_lv_nmos w=180u l=0.13u ng=18
 XS1s  an   ph1short inp  vss sg13_lv_nmos w=180u l=0.13u ng=18   $ same as S1, so an settles like ap
 XS1d  ap   vss      inn  vss sg13_lv_nmos w=180u l=0.13u ng=18   $ off dummy of S1s, so inp and inn, ap and an see equal loads
-
 XS2p  bp   ph1e     vss  vss sg13_lv_nmos w=1u   l=0.13u ng=1    $ 1 kohm at slow, 4 ns on C1
 XS2n  bn   ph1e     vss  vss sg13_lv_nmos w=1u   l=0.13u ng=1
 XS3p  fp   ph1e     vss  vss sg13_lv_nmos w=1u   l=0.13u ng=1    $ 1 kohm at slow, 4 ns on Cf
