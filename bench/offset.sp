@@ -15,6 +15,7 @@ Bhasel offset bench: output offset in input-short
 * ------------------------------------------------------------------------------
 Vsp    sp     0  {vicm}
 Vsn    sn     0  {vicm}
+Vclk   clks   0  pulse(0 {vdd} 50n 0.2n 0.2n 49.8n {1/fs})
 
 * ------------------------------------------------------------------------------
 * Tester

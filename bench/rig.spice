@@ -1,9 +1,9 @@
 * ==============================================================================
 * rig.spice : whole-circuit test rig of the transient decks
 * ==============================================================================
-* Each deck sets vstart and tramp, and gives the sources sp, sn, shorts,
-* holds, ens, sel0s and sel1s. The supplies ramp from vstart to vdd over
-* tramp.
+* Each deck sets vstart and tramp, and gives the sources sp, sn, clks,
+* shorts, holds, ens, sel0s and sel1s. The supplies ramp from vstart to vdd
+* over tramp.
 .include circuit/core.spice
 .include circuit/bhasel.spice
 .include bench/adc.spice
@@ -40,7 +40,6 @@ Rsn    sn     inn  50
 * ------------------------------------------------------------------------------
 * Clock and test-control drivers
 * ------------------------------------------------------------------------------
-Vclk   clks   0  pulse(0 {vdd} 50n 0.2n 0.2n 49.8n {1/fs})
 Xclkd  clk    clks        vdrv 0 sg13g2_buf_4
 Xshort short  shorts      vdrv 0 sg13g2_buf_1
 Xhold  hold   holds       vdrv 0 sg13g2_buf_1

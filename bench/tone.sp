@@ -20,6 +20,7 @@ Bhasel tone bench: 31/64 fs coherent tone sampled by the whole circuit
 * ------------------------------------------------------------------------------
 Vsp    sp     0  sin({vicm} {ampl} {fin} 0 0 0)
 Vsn    sn     0  sin({vicm} {ampl} {fin} 0 0 180)
+Vclk   clks   0  pulse(0 {vdd} 50n 0.2n 0.2n 49.8n {1/fs})
 Vshort shorts 0  0
 Vhold  holds  0  0
 Ven    ens    0  0

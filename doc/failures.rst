@@ -898,3 +898,19 @@ point and measured the hold time from the first ph2 rising edge after
 first ph1 only after that window, the measure failed and the model bench
 stopped (clean-clone sign-off run). The deck now runs to 460 ns and
 measures after 390 ns, and a hand run of it at fast_hot gave 48.4 ns.
+
+2.17 Settling read against the end of a hold still moving
+---------------------------------------------------------
+
+The settle bench of section 2.15 read the error against the end of the
+fourth ordinary hold, about 48 ns into a hold. At typical every hold still
+carried a tail of about 30 ns there, 1.2 mV from the value that a long
+hold reaches, so the bench measured only the movement from 40 to 48 ns
+(0.47 mV in the last sign-off run). The bench now stops the clock after
+four ordinary holds of each new input, so the fifth hold runs for 850 ns
+with the ADC tracking. A line is fitted to that hold from 300 ns on and
+brought back to 40 ns, which gives the settled value with the droop
+removed, and the measurement fails if the hold still departs from the line
+by more than 20 uV. Read this way the circuit of section 1.31 gives 1.75,
+0.16 and 1.41 mV at typical, slow_cold and fast_hot (settle bench, signoff
+sim, extracted core), against 1 mV. The cause is in section 1.32.

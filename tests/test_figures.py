@@ -167,11 +167,12 @@ def test_tone_needs_76_holds(tmp_path):
 # Settle
 # ------------------------------------------------------------------------------
 
-LONG      = 300.0                               # ns
-SWING     = 50e-3                               # V, settling tail at the rising edge
-DRIFT     = 10e-6                               # V, added by each ordinary hold after a step
+LONG      = 850.0                               # ns, ph2 high with the clock stopped
+SWING     = 50e-3                               # V, fast settling at the rising edge
+TAU_FAST  = 6.0                                 # ns
+TAU_TAIL  = 30.0                                # ns, slow tail in every hold of the input
 REFERENCE = 0.2e-3                              # V, reset residue at zero input
-SETTLED   = 4                                   # ordinary hold after the step that the error is read against
+TAILS     = {+1: 4e-3, -1: -3e-3}               # V, slow tail at the rising edge
 
 
 def creeping_reset(value, held=None):
@@ -185,112 +186,173 @@ def creeping_reset(value, held=None):
     return level
 
 
-def settle_bench(path, polarities, time_constants, residues=None, droops=None, tail_cycles=5,
-                 origins=None, pedestal=0.0, ordinary=5):
+def held_value(polarity, tail, tau_tail=TAU_TAIL, fast=0.0, droop=0.0):
+    """Hold of full scale that settles fast, then along a slow tail and a droop."""
+    def level(since):
+        return polarity * (0.4 - fast * np.exp(-since / TAU_FAST)
+                           - tail * np.exp(-since / tau_tail) - droop * since)
+    return level
+
+
+def settle_bench(path, polarities, tails=None, residues=None, droops=None, tail_cycles=5,
+                 origins=None, pedestal=0.0, ordinary=4, long=LONG, long_tau=TAU_TAIL):
     """For each polarity, a hold at origins[k] times its own full scale, the step hold,
-    ordinary holds that drift by DRIFT each, and a long hold drooping at droops[p] V/ns."""
+    ordinary holds and a long hold of the new input, each with the slow tail tails[p].
+    The long hold droops by droops[p] V/ns and its tail has the time constant long_tau."""
+    tails = tails or TAILS
     residues = residues or {+1: 0.3e-3, -1: -0.5e-3}
     droops = droops or {+1: 1.4e-6, -1: 0.9e-6}
     origins = origins or [-1.0] * len(polarities)
     holds, hold_vd, reset_vd = [NORMAL] * 3, [0.0] * 3, [REFERENCE] * 3
-    for polarity, tau, origin in zip(polarities, time_constants, origins):
-        holds += [NORMAL, NORMAL] + [NORMAL] * ordinary + [LONG]
-        hold_vd += [origin * polarity * 0.4,
-                    lambda since, p=polarity, t=tau: p * (0.4 - SWING * np.exp(-since / t))]
-        hold_vd += [polarity * (0.4 + DRIFT * count) for count in range(1, ordinary + 1)]
-        hold_vd += [lambda since, p=polarity: p * (0.4 - droops[p] * since)]
-        resets = [REFERENCE] * (ordinary + 3)
-        if SETTLED + 2 < len(resets):
-            resets[SETTLED + 2] = creeping_reset(REFERENCE + residues[polarity], held=polarity * 0.4)
-        reset_vd += resets
+    for polarity, origin in zip(polarities, origins):
+        holds += [NORMAL, NORMAL] + [NORMAL] * ordinary + [long]
+        hold_vd += [origin * polarity * 0.4, held_value(polarity, tails[polarity], fast=SWING)]
+        hold_vd += [held_value(polarity, tails[polarity])] * ordinary
+        hold_vd += [held_value(polarity, tails[polarity], long_tau, droop=droops[polarity])]
+        reset_vd += [REFERENCE] * (ordinary + 3)
 
     # the tail settles down to REFERENCE at its last reset
     holds += [NORMAL] * tail_cycles
     hold_vd += [0.0] * tail_cycles
     reset_vd += [creeping_reset(REFERENCE + 0.1e-3 * (tail_cycles - 1 - cycle))
                  for cycle in range(tail_cycles)]
+
+    # each long hold is followed by a reset with its residue
+    for block, polarity in enumerate(polarities, start=1):
+        after = 3 + block * (ordinary + 3)
+        reset_vd[after] = creeping_reset(REFERENCE + residues[polarity], held=polarity * 0.4)
     cycle_bench(path, holds, hold_vd, reset_vd=reset_vd, pedestal=pedestal)
 
 
-def settle_error(tau):
-    """Magnitude of vd(40 ns) in the step hold less vd(end - 2 ns) of the settled hold, in mV."""
-    return 1e3 * (SWING * math.exp(-40 / tau) + SETTLED * DRIFT)
+def settle_error(polarity, tail, droop):
+    """vd 40 ns into the step hold less the long hold's line brought back to 40 ns, in mV."""
+    return -1e3 * polarity * (SWING * math.exp(-40 / TAU_FAST) + tail * math.exp(-40 / TAU_TAIL)
+                              - droop * 40)
+
+
+def expected(tails=TAILS, droops=None):
+    droops = droops or {+1: 1.4e-6, -1: 0.9e-6}
+    return {p: settle_error(p, tails[p], droops[p]) for p in (+1, -1)}
 
 
 @pytest.mark.parametrize("polarities", [(+1, -1), (-1, +1)])
 @pytest.mark.parametrize("worse", [+1, -1])
 def test_settle_picks_worst_in_either_order(tmp_path, polarities, worse):
-    taus = {worse: 10.0, -worse: 8.0}
+    tails = {worse: worse * 4e-3, -worse: -worse * 2e-3}
     residues = {worse: worse * 0.5e-3, -worse: -worse * 0.3e-3}
-    settle_bench(tmp_path / "settle.dat", polarities, [taus[p] for p in polarities], residues)
+    settle_bench(tmp_path / "settle.dat", polarities, tails, residues)
     figures = measure("settle", tmp_path)
 
-    # both step holds are still moving toward their settled value 40 ns in
-    assert figures["error_pos_mv"] == pytest.approx(-settle_error(taus[+1]), abs=1e-4)
-    assert figures["error_neg_mv"] == pytest.approx(+settle_error(taus[-1]), abs=1e-4)
-    assert figures["error_mv"] == pytest.approx(settle_error(10.0), abs=1e-4)
+    # both step holds are still on their tail 40 ns in
+    errors = expected(tails)
+    assert figures["error_pos_mv"] == pytest.approx(errors[+1], abs=1e-4)
+    assert figures["error_neg_mv"] == pytest.approx(errors[-1], abs=1e-4)
+    assert figures["error_mv"] == pytest.approx(abs(errors[worse]), abs=1e-4)
+    assert abs(errors[worse]) > 2 * abs(errors[-worse]) - 0.1
 
     assert figures["residue_pos_mv"] == pytest.approx(1e3 * residues[+1], abs=1e-9)
     assert figures["residue_neg_mv"] == pytest.approx(1e3 * residues[-1], abs=1e-9)
     assert figures["residue_mv"] == pytest.approx(0.5, abs=1e-9)
 
 
-@pytest.mark.parametrize("ordinary", [4, 5, 9])
-def test_settle_does_not_move_with_longer_record(tmp_path, ordinary):
-    # the settled value is read a fixed count of holds after the step, however many follow
-    settle_bench(tmp_path / "settle.dat", (+1, -1), (10.0, 8.0), ordinary=ordinary)
+def test_settle_reads_whole_tail_not_its_last_move(tmp_path):
+    # a 30 ns tail 1.6 mV high at 40 ns, of which 45 ns holds keep 1.2 mV at their end
+    tail = 1.6e-3 * math.exp(40 / TAU_TAIL)
+    settle_bench(tmp_path / "settle.dat", (+1, -1), {+1: tail, -1: tail}, droops={+1: 0, -1: 0})
     figures = measure("settle", tmp_path)
 
-    assert figures["error_pos_mv"] == pytest.approx(-settle_error(10.0), abs=1e-4)
-    assert figures["error_neg_mv"] == pytest.approx(+settle_error(8.0), abs=1e-4)
+    at_40 = 1.6 + 1e3 * SWING * math.exp(-40 / TAU_FAST)
+    assert figures["error_pos_mv"] == pytest.approx(-at_40, abs=1e-4)
+    assert figures["error_neg_mv"] == pytest.approx(+at_40, abs=1e-4)
+    assert figures["error_mv"] > 1.0
+
+
+@pytest.mark.parametrize("ordinary, long", [(4, LONG), (6, LONG), (9, LONG), (4, 1200.0),
+                                            (6, 600.0)])
+def test_settle_does_not_move_with_longer_record(tmp_path, ordinary, long):
+    settle_bench(tmp_path / "settle.dat", (+1, -1), ordinary=ordinary, long=long)
+    figures = measure("settle", tmp_path)
+
+    errors = expected()
+    assert figures["error_pos_mv"] == pytest.approx(errors[+1], abs=1e-3)
+    assert figures["error_neg_mv"] == pytest.approx(errors[-1], abs=1e-3)
 
 
 @pytest.mark.parametrize("droops", [{+1: 1.4e-6, -1: 0.9e-6}, {+1: 0.7e-6, -1: 2.8e-6},
                                     {+1: -0.5e-6, -1: 1.0e-6}])
-def test_settle_droop_of_each_frozen_hold(tmp_path, droops):
-    settle_bench(tmp_path / "settle.dat", (+1, -1), (10.0, 8.0), droops=droops)
+def test_settle_removes_droop_of_each_long_hold(tmp_path, droops):
+    settle_bench(tmp_path / "settle.dat", (+1, -1), droops=droops)
     figures = measure("settle", tmp_path)
 
     # V/ns to mV/us, positive while the held value shrinks
-    assert figures["droop_pos_mv_per_us"] == pytest.approx(1e6 * droops[+1], abs=1e-6)
-    assert figures["droop_neg_mv_per_us"] == pytest.approx(1e6 * droops[-1], abs=1e-6)
-    assert figures["error_mv"] == pytest.approx(settle_error(10.0), abs=1e-4)
+    assert figures["droop_pos_mv_per_us"] == pytest.approx(1e6 * droops[+1], abs=1e-3)
+    assert figures["droop_neg_mv_per_us"] == pytest.approx(1e6 * droops[-1], abs=1e-3)
+    errors = expected(droops=droops)
+    assert figures["error_pos_mv"] == pytest.approx(errors[+1], abs=1e-4)
+    assert figures["error_neg_mv"] == pytest.approx(errors[-1], abs=1e-4)
 
 
 @pytest.mark.parametrize("pedestal", [0.0025, -0.005])
 def test_settle_keeps_adc_pedestal_apart(tmp_path, pedestal):
     # the ADC loses a share of the held value as it opens, which the error leaves out
-    settle_bench(tmp_path / "settle.dat", (+1, -1), (10.0, 8.0), pedestal=pedestal)
+    settle_bench(tmp_path / "settle.dat", (+1, -1), pedestal=pedestal)
     figures = measure("settle", tmp_path)
 
-    settled = 1e3 * (0.4 + SETTLED * DRIFT)
-    assert figures["error_pos_mv"] == pytest.approx(-settle_error(10.0), abs=1e-4)
-    assert figures["error_neg_mv"] == pytest.approx(+settle_error(8.0), abs=1e-4)
-    assert figures["pedestal_pos_mv"] == pytest.approx(-pedestal * settled, abs=1e-6)
-    assert figures["pedestal_neg_mv"] == pytest.approx(+pedestal * settled, abs=1e-6)
+    errors = expected()
+    assert figures["error_pos_mv"] == pytest.approx(errors[+1], abs=1e-4)
+    assert figures["error_neg_mv"] == pytest.approx(errors[-1], abs=1e-4)
+    for polarity, name, droop in ((+1, "pos", 1.4e-6), (-1, "neg", 0.9e-6)):
+        late = 1e3 * (0.4 - droop * LONG)
+        assert figures[f"pedestal_{name}_mv"] == pytest.approx(-polarity * pedestal * late, abs=5e-3)
+
+
+def test_settle_rejects_long_hold_still_moving(tmp_path):
+    settle_bench(tmp_path / "settle.dat", (+1, -1), long_tau=300.0)
+    with pytest.raises(WaveformError, match="is still moving after 300 ns"):
+        measure("settle", tmp_path)
+
+
+def test_settle_rejects_glitch_in_long_hold(tmp_path):
+    path = tmp_path / "settle.dat"
+    settle_bench(path, (+1, -1))
+    lines = path.read_text().splitlines()
+    rows = [index for index, line in enumerate(lines[1:], start=1)
+            if abs(float(line.split()[0]) - 1.5e-6) < 0.05e-9]
+    fields = lines[rows[0]].split()
+    fields[1] = f"{float(fields[1]) + 1e-3:.12e}"
+    lines[rows[0]] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(WaveformError, match="is still moving"):
+        measure("settle", tmp_path)
+
+
+def test_settle_rejects_short_long_hold(tmp_path):
+    settle_bench(tmp_path / "settle.dat", (+1, -1), long=300.0)
+    with pytest.raises(WaveformError, match="lasts 300 ns, at least 500 ns are needed"):
+        measure("settle", tmp_path)
 
 
 def test_settle_rejects_same_polarity(tmp_path):
-    settle_bench(tmp_path / "settle.dat", (+1, +1), (10.0, 10.0))
-    with pytest.raises(WaveformError, match="opposite polarities"):
+    settle_bench(tmp_path / "settle.dat", (+1, +1))
+    with pytest.raises(WaveformError, match="two full-scale steps to pos"):
         measure("settle", tmp_path)
 
 
 def test_settle_rejects_one_long_hold(tmp_path):
-    settle_bench(tmp_path / "settle.dat", (+1,), (10.0,))
+    settle_bench(tmp_path / "settle.dat", (+1,))
     with pytest.raises(WaveformError, match="1 long holds"):
         measure("settle", tmp_path)
 
 
 def test_settle_rejects_short_tail(tmp_path):
-    settle_bench(tmp_path / "settle.dat", (+1, -1), (10.0, 10.0), tail_cycles=3)
+    settle_bench(tmp_path / "settle.dat", (+1, -1), tail_cycles=3)
     with pytest.raises(WaveformError, match="3 holds after the last long hold"):
         measure("settle", tmp_path)
 
 
-def test_settle_rejects_long_hold_before_settled(tmp_path):
-    settle_bench(tmp_path / "settle.dat", (+1, -1), (10.0, 10.0), ordinary=SETTLED - 1)
-    with pytest.raises(WaveformError, match=r"4 after the step, is a long hold"):
+def test_settle_rejects_long_hold_soon_after_step(tmp_path):
+    settle_bench(tmp_path / "settle.dat", (+1, -1), ordinary=3)
+    with pytest.raises(WaveformError, match="after 3 ordinary holds, at least 4 are needed"):
         measure("settle", tmp_path)
 
 
@@ -301,19 +363,19 @@ def test_settle_rejects_long_hold_before_settled(tmp_path):
     ((-1.0, 0.0), "neg"),                           # second step from a zero hold
 ])
 def test_settle_rejects_step_not_full_scale(tmp_path, origins, missing):
-    settle_bench(tmp_path / "settle.dat", (+1, -1), (10.0, 10.0), origins=origins)
+    settle_bench(tmp_path / "settle.dat", (+1, -1), origins=origins)
     with pytest.raises(WaveformError, match=f"no ordinary hold at {missing} full scale "
                        "after a hold at the other full scale"):
         measure("settle", tmp_path)
 
 
 def test_settle_accepts_step_within_tolerance(tmp_path):
-    settle_bench(tmp_path / "settle.dat", (+1, -1), (10.0, 10.0), origins=(-0.92, -1.08))
-    assert measure("settle", tmp_path)["error_mv"] == pytest.approx(settle_error(10.0), abs=1e-4)
+    settle_bench(tmp_path / "settle.dat", (+1, -1), origins=(-0.92, -1.08))
+    assert measure("settle", tmp_path)["error_mv"] == pytest.approx(-expected()[+1], abs=1e-4)
 
 
 def test_settle_rejects_record_starting_at_the_step(tmp_path):
-    settle_bench(tmp_path / "settle.dat", (+1, -1), (10.0, 10.0))
+    settle_bench(tmp_path / "settle.dat", (+1, -1))
     text = (tmp_path / "settle.dat").read_text().splitlines()
 
     # cut the record to start in the ph1 before the first step hold, after its origin hold
