@@ -37,7 +37,7 @@ Xshort short  tlow        vdrv 0 sg13g2_buf_1
 Xhold  hold   tlow        vdrv 0 sg13g2_buf_1
 
 Xbias  vdd 0 iref vbp vbnc vcmb v2                                            bias
-Xcore  vdd 0 gpo gno outp outn tail tail_ref vcmb vbp iref vbnc v2 ph1 ph1b ph2 ph2b prb core
+Xcore  vdd 0 gpo gno outp outn tail tail_ref vcmb vbp iref vbnc v2 ph1 ph1b ph2 ph2b prb pr core
 Xsw    vdd 0 inp inn gpn gnn outp outn v2 ph1 ph1e ph2 short ph2d pr                   switches
 Xclk   vdd 0 clk hold ph1 ph1e ph2 ph1b ph2b pr prb ph2d                                  clkgen
 Xadcp  outp   adcp   ph2  adcsampler

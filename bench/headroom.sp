@@ -51,7 +51,7 @@ Vph2b  ph2b   0  0
 * servoed until the output CM is 0.40 V. Its tanh bounds vcmfb, because an
 * unbounded servo lands on a gate-leakage solution far below ground.
 Xbias  vdd 0 iref vbp vbnc vcmb v2                                   bias
-Xota   vdd 0 gp gn outp outn tail vcmfb vcmb vbp iref vbnc v2 vdd    ota
+Xota   vdd 0 gp gn outp outn tail vcmfb vcmb vbp iref vbnc v2 vdd 0  ota
 Xcmfb  vdd 0 tail vcmfbc vcmb vbp ph1 ph1b ph2 ph2b tail_ref         cmfb
 Bvg    vg     0  v='forced*vgcm + (1 - forced)*(0.5*(v(outp) + v(outn)) - v(v2))/cmgain'
 Egp    gp     0  vol='v(vg) + 0.5*(v(outp) - v(outn) - vdiff)'

@@ -48,7 +48,7 @@ Vtrack track  0  {vdd - clkv*vdd}
 * Blocks
 * ------------------------------------------------------------------------------
 Xbias  vdd 0 iref vbp vbnc vcmb v2                                      bias
-Xcore  vdd 0 gpo gno outp outn tail tail_ref vcmb vbp iref vbnc v2 ph1 ph1b ph2 ph2b prb core
+Xcore  vdd 0 gpo gno outp outn tail tail_ref vcmb vbp iref vbnc v2 ph1 ph1b ph2 ph2b prb pr core
 Xsw    vdd 0 inp inn gpn gnn outp outn v2 ph1 ph1e ph2 short ph2d pr            switches
 Xclk   vdd 0 clk hold ph1 ph1e ph2 ph1b ph2b pr prb ph2d                            clkgen
 Xmux   vdd 0 outp outn tail tail_ref en sel0 sel1 padcore               testmux

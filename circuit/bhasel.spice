@@ -7,7 +7,7 @@
 
 Xbias  vdd vss iref vbp vbnc vcmb v2                               bias
 Xcore  vdd vss gp gn outp outn tail tail_ref vcmb vbp iref vbnc v2
-+      ph1 ph1b ph2 ph2b prb                                       core
++      ph1 ph1b ph2 ph2b prb pr                                    core
 Xsw    vdd vss inp inn gp gn outp outn v2 ph1 ph1e ph2 test_short
 +      ph2d pr                                                     switches
 Xclk   vdd vss clk test_hold ph1 ph1e ph2 ph1b ph2b pr prb ph2d   clkgen

@@ -94,7 +94,7 @@ Xlate11 late11  late10               vdd vss sg13g2_dlygate4sd3_1
 Xlate12 late12  late11               vdd vss sg13g2_dlygate4sd3_1
 Xlate13 ph1offd late12               vdd vss sg13g2_dlygate4sd3_1
 Xprn    prn     ph2dly  ph1offd      vdd vss sg13g2_nand2_1
-Xdrvpr  pr      prn                  vdd vss sg13g2_inv_4           $ 60 fF of clamp gates
+Xdrvpr  pr      prn                  vdd vss sg13g2_inv_4           $ 85 fF of clamp and sink-gate restore gates
 Xdrvprb prb     prn                  vdd vss sg13g2_buf_4           $ 50 fF of Miller clamp gate in the core
 Xp2dn   p2db    ph2     ph1offd      vdd vss sg13g2_nand2_1
 Xdrv2d  ph2d    p2db                 vdd vss sg13g2_inv_2           $ 20 fF, the full-width S7
@@ -149,7 +149,7 @@ Cwlt11  late11  vss 1f
 Cwlt12  late12  vss 1f
 Cwlt13  ph1offd vss 1f
 Cwprn   prn     vss 1f
-Cwpr    pr      vss 10f
+Cwpr    pr      vss 20f
 Cwprb   prb     vss 10f
 Cwp2db  p2db    vss 1f
 Cwph2d  ph2d    vss 3f

@@ -5,7 +5,7 @@
 * the inverting input for outp. The switch network closes each output back
 * onto its own virtual ground.
 
-.subckt ota vdd vss gp gn outp outn tail vcmfb vcmb vbp vbn vbnc v2 prb
+.subckt ota vdd vss gp gn outp outn tail vcmfb vcmb vbp vbn vbnc v2 prb pr
 
 * ------------------------------------------------------------------------------
 * Input pair and tail
@@ -64,14 +64,18 @@ XM8p  outp g8p  vss  vss sg13_lv_nmos w=27.9u l=1u  ng=3    $ 113 uA, three sink
 XM8n  outn g8n  vss  vss sg13_lv_nmos w=27.9u l=1u  ng=3
 * The sink gates follow the source gates through Cb, so a falling output is
 * pulled down as hard as a rising one is pushed. With a class-A sink the
-* falling side slewed alone, and the hold CM moved with the sample size. The
-* keepers hold each sink gate at vbn at DC and below about 6 MHz. With the
-* corner at 2 MHz its slow tail still held the hold 1.2 mV short of its
-* settled value 40 ns after a full-scale step at slow_cold.
+* falling side slewed alone, and the hold CM moved with the sample size.
+* Each sink gate is set back to vbn during the pre-reset, while op and on are
+* shorted, so every hold starts from the same gate level. A keeper fast
+* enough to do this within the hold left a 30 ns tail in every hold, and a
+* slow keeper alone carried the gates' offset from one hold to the next. The
+* keepers now only hold the DC level where no pre-reset comes.
 XCbp  g8p  op   cap_cmim w=18.3u l=18.3u                    $ 0.5 pF against 0.25 pF of sink gate
 XCbn  g8n  on   cap_cmim w=18.3u l=18.3u
-XMbp  g8p  vdd  vbn  vss sg13_lv_nmos w=0.15u l=0.7u        $ about 35 kohm
-XMbn  g8n  vdd  vbn  vss sg13_lv_nmos w=0.15u l=0.7u
+XMbp  g8p  vdd  vbn  vss sg13_lv_nmos w=0.15u l=6u          $ about 0.3 Mohm, corner near 0.7 MHz
+XMbn  g8n  vdd  vbn  vss sg13_lv_nmos w=0.15u l=6u
+XSgp  g8p  pr   vbn  vss sg13_lv_nmos w=4u l=0.13u          $ settles the gate within pr at slow_cold
+XSgn  g8n  pr   vbn  vss sg13_lv_nmos w=4u l=0.13u
 XCcp  op   zp   cap_cmim w=51.6u l=51.6u                    $ Cc 4 pF, hold crossing near 40 MHz
 XCcn  on   zn   cap_cmim w=51.6u l=51.6u
 XRzp  zp   outp vss rppd w=2u l=5.4u                        $ Rz places the zero on the output pole

@@ -89,9 +89,13 @@ switches on it would store a cubic of the last sample in the reset level.
 A pre-reset (pr) therefore shorts outp to outn in the switch network and
 op to on inside the core from the end of ph2 until about 5 ns into ph1,
 so S4 meets an output that already sits at the output CM and Cc holds no
-differential charge that could push the outputs apart again. pr is made
-from the gated phases, so it cannot fire while a frozen hold holds ph2
-high. At the start of hold, a narrow S7 (about 2 kohm) meets the two C1
+differential charge that could push the outputs apart again. While pr is
+high, an NMOS switch also sets each class-AB sink gate back to vbn, so
+every hold starts from the same sink gate level and no earlier sample is
+carried in it. Outside pr the sink gates follow op through Cb, and a
+0.15 um by 6 um keeper holds their DC level where no pre-reset comes, as
+in a frozen hold. pr is made from the gated phases, so it cannot fire while
+a frozen hold holds ph2 high. At the start of hold, a narrow S7 (about 2 kohm) meets the two C1
 input plates first and the full-width S7 follows on ph2d, so the input
 plates move at a pace that the opamp follows. Shorted dummies on gp and gn
 take back the channel charge that S6 and S8 release when ph2 falls.
@@ -119,10 +123,11 @@ fast_hot.
 
 Two kinds of switch deviate from the rule that every switch is an NMOS
 near ground or a PMOS near the supply. The output pre-reset is an NMOS
-between outp and outn, which sit at 0.2 V to 0.6 V as it closes, and the
-Miller pre-reset is a PMOS between op and on at about 0.5 V to 0.7 V. They
-join the very nodes that must be brought together, so no node near a rail
-is available. The CMFB switches are transmission gates at the tail (0.55
+between outp and outn, which sit at 0.2 V to 0.6 V as it closes, the
+Miller pre-reset is a PMOS between op and on at about 0.5 V to 0.7 V, and
+the sink-gate restore is an NMOS between each sink gate and vbn, at 0.32 V
+to 0.42 V over the corners. They join the very nodes that must be brought
+together, so no node near a rail is available. The CMFB switches are transmission gates at the tail (0.55
 V to 0.6 V) and at vcmfb (about 0.85 V), because NMOS-only switches clipped
 vcmfb near 0.75 V and latched the CM loop at a rail after a start from the
 rails (Bhasel design failures, section 1.3), and a PMOS alone has too
@@ -507,20 +512,25 @@ the row waits on the spread of the hold CM (Bhasel design failures,
 section 1.30).
 
 The settling error is read 40 ns into the first hold after a full-scale
-step from the other sign, against the end of the fourth ordinary hold of
-the same input, on the ADC capacitors while the ADC tracks. It therefore
-holds what the S/H keeps of the previous sample as well as the settling
-within the hold. A hold frozen by test_hold droops, and the droop is given
-apart in the table below (settle bench, signoff sim, extracted core, with
-the 0.7 um sink-gate keepers of this revision).
+step from the other sign, against the settled value of the same input. The
+settled value comes from the fifth hold of that input, which the stopped
+clock stretches to 850 ns. A line is fitted to it from 300 ns on and
+brought back to 40 ns, so its droop is removed, and the hold must lie
+within 20 uV of that line. Both values are read on the ADC capacitors while
+the ADC tracks, so the error holds what the S/H keeps of the previous sample
+as well as the settling within the hold. At fast_hot most of it is the
+share of the previous sample that the reset level keeps, about 0.5 mV in
+the first hold after the step, and at slow_cold the main loop still settles
+at 40 ns. The error and the droop of the long hold are given in the table
+below (settle bench, signoff sim, extracted core).
 
 ===========  ============  ================  ================
 Corner       Settling      Droop, positive   Droop, negative
              error (mV)    hold (mV/us)      hold (mV/us)
 ===========  ============  ================  ================
-typical      0.46          0.70              0.69
-slow_cold    0.65          1.05              1.05
-fast_hot     0.15          0.75              0.72
+typical      0.15          0.024             0.027
+slow_cold    0.56          0.006             0.004
+fast_hot     0.51          0.007             -0.005
 ===========  ============  ================  ================
 
 6. Curves

@@ -582,6 +582,12 @@ table below gives them with their state in this revision.
        device first, so the input plates move at a pace that the opamp
        follows.
      - Rows sumnode_reset and sumnode_hold at every corner.
+   * - R36
+     - Every hold carried a 30 ns tail from the sink-gate keepers, 1.75 mV
+       at 40 ns at typical.
+     - high
+     - Sink gates set to vbn during pr, keepers 6 um long.
+     - Row settling, read against a long hold, every corner.
 
 9. Review of the third revision
 ===============================
@@ -683,3 +689,51 @@ review. It worked the cases by hand and with four small runs of its own
        revision are in the characteristics.
      - Row settling at every corner; tests with a known tail and more
        ordinary holds.
+
+10. Review of the sink-gate restore
+===================================
+
+The plan to set each sink gate back to vbn in every reset, through an NMOS
+switch on ph1, and to lengthen its keeper to 10 um was given to a reviewer
+with no part in it, together with the specification, the plan of record
+and the hand runs behind it. The reviewer made three whole-circuit runs of
+the settle deck and two of the loop deck with the change. Its findings and
+the response to each are in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Response
+     - Test or run
+   * - G1
+     - A switch on ph1 pins the sink gates through the whole reset, so the
+       output stage is class A there. The reset margins at fast_hot fell
+       from 88.0 to 74.9 degrees (differential) and from 58.6 to 49.8
+       degrees (CM), and the reset at fast_hot overshot by 7.7 mV against
+       2.35 mV.
+     - medium
+     - Confirmed. The switch is driven by pr, which is high only from the
+       end of hold until about 5 ns into reset, while op and on are shorted,
+       so it is open in the rest of reset and in the static benches. The
+       keeper was shortened to 6 um, because the 10 um keeper alone took
+       pm_reset_cm at fast_hot to 51.8 degrees (Bhasel design failures,
+       section 1.32).
+     - Rows pm_reset and pm_reset_cm at every corner; row settling.
+   * - G2
+     - A 0.5 um switch leaves the sink gate about 3 mV from vbn at the end
+       of reset at slow_cold, about a tenth of its offset after a
+       full-scale hold.
+     - low
+     - The switch is 4 um wide, so it settles the gate within pr at
+       slow_cold. A run with 8 um gave the same settling error.
+     - Row settling at slow_cold.
+
+The reviewer found no fault in the settling of either step sign, the hold
+margins, the hold CM, start-up from vdd in its deck, the switch's charge
+injection (about 0.2 mV on the sink gate) or the disturbance of vbn. It did
+not check the noise, THD, offset, the pad reading, start-up from vss, the
+crossings or the layout. Those are judged by the sign-off run.

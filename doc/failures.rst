@@ -615,6 +615,77 @@ the static hold loop at slow_cold then moved 1.1 mV between 35 and 45 ns
 after its step, against the bench's own 1 mV settle check, and stopped the
 model bench there. It is listed in signoff/pending.
 
+1.32 Sink-gate keeper tail in every hold
+----------------------------------------
+
+Read against the settled value of a long hold (section 2.17), every hold
+of the circuit of section 1.31 still moved 30 ns after its step. The
+class-AB sink gates, kicked through Cb while op slews, relaxed to vbn
+through their 35 kohm keepers, op followed them to keep the output devices
+balanced, and the first stage had to carry Cc along, so the summing nodes
+kept about 0.7 mV of differential error at 40 ns at typical. The error was
+1.75, 0.16 and 1.41 mV at typical, slow_cold and fast_hot.
+
+The attempts are in the table below, each a hand run of the settle deck
+with the extracted core and the keeper or network changed in its netlist.
+Each figure is the larger error of the two step signs, or that of the
+negative step where only that sign was run.
+
+===============================================  =======  =========  ========
+Attempt                                          typical  slow_cold  fast_hot
+                                                 (mV)     (mV)       (mV)
+===============================================  =======  =========  ========
+As built, keeper 0.15 um by 0.7 um               1.75     0.16       1.41
+Keeper 0.13 um long                              2.89
+Keeper 0.3 um long                               3.25
+Keeper 5 um long                                 0.20     0.93       0.57
+Keeper 10 um long                                0.21     1.06       0.48
+Keeper 20 um long                                0.39     1.41
+rhigh keeper, 100 kohm                           0.18     1.18       0.44
+rhigh keeper, 250 kohm                           0.19     0.98       0.55
+rhigh keeper, 1 Mohm                             0.63     1.51       0.33
+rppd of 10 kohm from g8p to g8n                  0.70     3.43       0.96
+rppd of 20 kohm from g8p to g8n                  2.67     5.22       0.59
+rppd of 40 kohm from g8p to g8n                  3.30
+Restore switch on ph1, keeper 10 um              0.22     0.18       0.47
+Restore switch on pr, keeper 2 um                         0.76
+Restore switch on pr, keeper 3 um                0.07     0.74       0.36
+Restore switch on pr, keeper 6 um (built)        0.16     0.57       0.52
+Restore switch on pr, keeper 10 um               0.12     0.53       0.52
+===============================================  =======  =========  ========
+
+A shorter keeper moves the doublet toward the loop crossing and the hold
+rings instead. A longer one, linear or not, removes the tail within the
+hold, but the sink gates then carry the earlier samples from hold to hold,
+and at slow_cold they are pumped 30 to 140 mV above vbn, because op dips
+much further while it pushes than it rises while the sink pulls. A
+resistor between the two sink gates shortens only the differential tail and
+brings the ringing back. The built circuit sets each sink gate back to vbn
+through a 4 um NMOS switch while pr is high, so every hold starts from the
+same gate level, and its keeper, now 6 um long (about 0.3 Mohm, corner near
+0.7 MHz), only holds the DC level where no pre-reset comes. A switch on ph1
+settled as well, but it held the sink gates through the whole reset, so
+the reset margins fell to 74.9 and 49.8 degrees at fast_hot (section 10 of
+the design review). On pr the switch is open in the static benches, and the
+longer keeper costs only the lead that the 6 MHz doublet gave the CM loops.
+The loop margins at fast_hot against keeper length are in the table below
+(loop deck by hand, extracted core with the restore switch on pr).
+
+=================  ========  ========  ========  ===========
+Keeper             pm_hold   pm_reset  pm_cm     pm_reset_cm
+                   (deg)     (deg)     (deg)     (deg)
+=================  ========  ========  ========  ===========
+0.7 um, as built   88.1      88.0      66.3      58.6
+2 um               87.8      87.2      66.7      57.2
+3 um               87.7      87.0      65.8      55.4
+6 um (built)       87.6      86.8      64.5      53.0
+10 um              87.5      86.7      63.9      51.8
+=================  ========  ========  ========  ===========
+
+The 6 um keeper was kept for its settling margin at slow_cold, where the
+main loop alone still leaves about 0.4 mV at 40 ns. The figures of the
+built circuit are in the characteristics of the datasheet.
+
 2. Benches and tools
 ====================
 

@@ -34,8 +34,10 @@ MOS = [
     ("XM7n",  "pmos", "outn",     "on",    "vdd",      90,    0.3,  9),
     ("XM8p",  "nmos", "outp",     "g8p",   "vss",      27.9,  1,    3),
     ("XM8n",  "nmos", "outn",     "g8n",   "vss",      27.9,  1,    3),
-    ("XMbp",  "nmos", "g8p",      "vdd",   "vbn",      0.15,  0.7,  1),
-    ("XMbn",  "nmos", "g8n",      "vdd",   "vbn",      0.15,  0.7,  1),
+    ("XMbp",  "nmos", "g8p",      "vdd",   "vbn",      0.15,  6,     1),
+    ("XMbn",  "nmos", "g8n",      "vdd",   "vbn",      0.15,  6,     1),
+    ("XSgp",  "nmos", "g8p",      "pr",    "vbn",      4,     0.13, 1),
+    ("XSgn",  "nmos", "g8n",      "pr",    "vbn",      4,     0.13, 1),
     ("XMr0",  "pmos", "tail_ref", "vbp",   "rs",       9.5,   1,    1),
     ("XMr1",  "pmos", "rs",       "vbp",   "vdd",      9.5,   1,    1),
     ("XMrp",  "pmos", "fr",       "vss",   "tail_ref", 6.67,  0.3,  1),
@@ -69,7 +71,7 @@ RESISTORS = [
 ]
 
 PORTS = ["vdd", "vss", "gp", "gn", "outp", "outn", "tail", "tail_ref", "vcmb", "vbp",
-         "vbn", "vbnc", "v2", "ph1", "ph1b", "ph2", "ph2b", "prb"]
+         "vbn", "vbnc", "v2", "ph1", "ph1b", "ph2", "ph2b", "prb", "pr"]
 
 # ------------------------------------------------------------------------------
 # Floorplan
@@ -81,7 +83,8 @@ PORTS = ["vdd", "vss", "gp", "gn", "outp", "outn", "tail", "tail_ref", "vcmb", "
 PMOS_ROW = ["XM7p", "XM6p", "XM4p", "XMkp", "pair", "replica", "XMr0", "XMr1", "XM0",
             "XMkn", "XM4n", "XM6n", "XM7n", "XMd", "XMdd", "XS1p", "XS2p", "XS3p", "XS4p", "XSop"]
 NMOS_ROW = ["XM8p", "XM3p", "XM5p", "XRzp", "XMjt", "XMja", "XMjb", "XMrd", "XM5n", "XM3n",
-            "XM8n", "XRzn", "XS1n", "XS2n", "XS3n", "XS4n", "XMbp", "XMbn", "XCcp", "XCcn", "XCbp", "XCbn", "XCcm", "XCs"]
+            "XM8n", "XRzn", "XS1n", "XS2n", "XS3n", "XS4n", "XMbp", "XMbn", "XSgp", "XSgn",
+            "XCcp", "XCcn", "XCbp", "XCbn", "XCcm", "XCs"]
 
 # Common-centroid order of the input pair in two-finger units, A for XM1p
 PAIR_ORDER = "ABBA"

@@ -7,7 +7,8 @@ front end of the 10-bit ADC of a low-power microcontroller. It samples at
 which senses the input pair's tail node against a replica pair and steers
 bounded current injectors in the folded-cascode opamp. At the end of each
 hold a pre-reset shorts the outputs and the opamp's Miller nodes, so the
-reset starts without a kick on the summing nodes. The circuit is sg13_lv
+reset starts without a kick on the summing nodes, and sets the class-AB
+sink gates back to their bias, so every hold starts from the same level. The circuit is sg13_lv
 MOS, cap_cmim and rppd throughout, with kit standard cells for the clock
 phases and the test decoder. The core (opamp, tail-node detector and
 replica pair) is drawn by a script, and every whole-circuit bench simulates
