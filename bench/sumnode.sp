@@ -26,7 +26,9 @@ Ven    ens    0  0
 Vsel0  sel0s  0  0
 Vsel1  sel1s  0  0
 
-.save v(xdut.gp) v(xdut.gn) v(xdut.ph1) v(xdut.ph2)
+* The clock, the phases and the ADC track signal are saved for the timing
+* table of the datasheet.
+.save v(xdut.gp) v(xdut.gn) v(xdut.ph1) v(xdut.ph2) v(clk) v(track) v(xdut.ph1e) v(xdut.pr)
 
 .control
 set num_threads=1
@@ -34,6 +36,6 @@ set num_threads=1
 tran 0.1n $&tstop 0 0.1n
 set wr_singlescale
 set wr_vecnames
-wrdata sumnode.dat v(xdut.gp) v(xdut.gn) v(xdut.ph1) v(xdut.ph2)
+wrdata sumnode.dat v(xdut.gp) v(xdut.gn) v(xdut.ph1) v(xdut.ph2) v(clk) v(track) v(xdut.ph1e) v(xdut.pr)
 .endc
 .end

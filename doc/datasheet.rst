@@ -25,12 +25,14 @@ schematic, because they are read by device name.
 
 The top cell bhasel has the pins in the table below.
 
-============  =========  ==================================================
+============  =========  ==========================================================
 Pin           Direction  Function
-============  =========  ==================================================
+============  =========  ==========================================================
 vdd, vss      supply     1.2 V core rail and ground
-inp, inn      input      differential input, common mode -0.05 V to 0.35 V
-outp, outn    output     held output to the ADC, common mode 0.40 V
+inp, inn      input      differential input, common mode 0.15 V, each pin -0.05 V
+                         to 0.35 V at full scale
+outp, outn    output     held output to the ADC, common mode 0.40 V, sampled by the
+                         ADC only after ph2 rises (section 3)
 clk           input      10 MHz clock, hold phase while clk is low
 iref          input      10 uA at typical, the bandgap voltage over an rppd resistor
 test_short    input      both C1 input plates take inp, input-short test
@@ -38,7 +40,10 @@ test_hold     input      freezes the S/H in hold, synchronised to clk
 test_en       input      connects the selected node to the pad
 test_sel0/1   input      selects outp, outn, tail or tail_ref
 pad           analog     core side of the analog pad, 0 V to vdd only
-============  =========  ==================================================
+============  =========  ==========================================================
+
+A full-scale input at another common mode, such as 0.35 V or -0.05 V, fails
+the THD row.
 
 The pad must stay between 0 V and vdd, because the test mux is made of lv
 transmission gates on the analog pad of a 3.3 V IO cell.
@@ -85,41 +90,58 @@ characteristics records.
 At the end of hold the output still carries the held sample, while C2's
 bottom plate sits at V2. Joined as they are, they would pull the summing
 node of the low half 0.17 V below ground for about 10 ns, and the off
-switches on it would store a cubic of the last sample in the reset level.
-A pre-reset (pr) therefore shorts outp to outn in the switch network and
-op to on inside the core from the end of ph2 until about 5 ns into ph1,
-so S4 meets an output that already sits at the output CM and Cc holds no
+switches on it would store a cubic of the last sample in the reset level. A
+pre-reset (pr) therefore shorts outp to outn in the switch network and op
+to on inside the core from the end of ph2 until about 5 ns into ph1, so S4
+meets an output that already sits at the output CM and Cc holds no
 differential charge that could push the outputs apart again. While pr is
 high, an NMOS switch also sets each class-AB sink gate back to vbn, so
 every hold starts from the same sink gate level and no earlier sample is
-carried in it. Outside pr the sink gates follow op through Cb, and a
-0.15 um by 6 um keeper holds their DC level where no pre-reset comes, as
-in a frozen hold. pr is made from the gated phases, so it cannot fire while
-a frozen hold holds ph2 high. At the start of hold, a narrow S7 (about 2 kohm) meets the two C1
-input plates first and the full-width S7 follows on ph2d, so the input
-plates move at a pace that the opamp follows. Shorted dummies on gp and gn
-take back the channel charge that S6 and S8 release when ph2 falls.
+carried in it. Outside pr the sink gates follow op through Cb, and a 0.15
+um by 6 um keeper holds their DC level where no pre-reset comes, as in a
+frozen hold. pr is made from the gated phases, so it cannot fire while a
+frozen hold holds ph2 high. At the start of hold, a narrow S7 (about 2
+kohm) meets the two C1 input plates first and the full-width S7 follows on
+ph2d, so the input plates move at a pace that the opamp follows. Shorted
+dummies on gp and gn take back the channel charge that S6 and S8 release
+when ph2 falls.
 
 The timing of the ph2 to ph1 change is given in the table below, in ns
-after the rising clk edge (whole circuit, extracted core, sumnode bench with
-the phases saved). The ADC sampler opens on the track signal, ph2 AND NOT
-clk, ahead of the ph2 falling edge that the same clk edge starts.
+after the rising clk edge at the clk pin (whole circuit, extracted core,
+sumnode bench, signoff sim, which saves the clock, the phases and the ADC
+track signal). The ADC sampler opens on the track signal, ph2 AND NOT clk,
+ahead of the ph2 falling edge that the same clk edge starts.
 
 =========================  =========  =======  ========
 Event                      slow_cold  typical  fast_hot
 =========================  =========  =======  ========
 ADC sampler opens          0.14       0.09     0.05
 ph2 falls                  0.69       0.44     0.31
-pr rises                   1.53       1.01     0.78
-ph1e rises                 1.99       1.30     0.99
-ph1 rises                  2.07       1.35     1.03
-pr falls                   9.25       6.48     5.35
+pr rises                   1.57       1.04     0.80
+ph1e rises                 2.00       1.30     0.99
+ph1 rises                  2.08       1.35     1.03
+pr falls                   9.29       6.51     5.39
 =========================  =========  =======  ========
 
 The sampler opens 0.55 ns ahead of the ph2 falling edge at slow_cold, and
-pr follows it by 1.4 ns. At the ph1 to ph2 change, ph2d and with it the
-full-width S7 rise 5.3, 3.9 and 3.4 ns after ph2 at slow_cold, typical and
-fast_hot.
+pr follows it by 1.4 ns. The timing of the ph1 to ph2 change is given in
+the table below, in ns after the falling clk edge (same runs).
+
+=========================  =========  =======  ========
+Event                      slow_cold  typical  fast_hot
+=========================  =========  =======  ========
+ph1e falls                 0.65       0.40     0.28
+ph1 falls                  1.79       1.18     0.88
+ph2 rises                  3.13       2.08     1.60
+ADC sampler closes         3.26       2.16     1.65
+=========================  =========  =======  ========
+
+The ADC sampler must close only after ph2 rises, so its track signal must
+rise no earlier than that delay after the falling clk edge. A sampler that
+closes while ph1 is still high fails the settling row at slow_cold. The
+track signal of the benches closes it 0.05 to 0.13 ns after ph2 rises. At
+the ph1 to ph2 change, ph2d and with it the full-width S7 rise 5.3, 3.9
+and 3.4 ns after ph2 at slow_cold, typical and fast_hot.
 
 Two kinds of switch deviate from the rule that every switch is an NMOS
 near ground or a PMOS near the supply. The output pre-reset is an NMOS
@@ -203,21 +225,22 @@ than ten clocks to return.
 The padread bench compares V_os with the running offset of the same
 circuit, which is the mean of outp - outn on the ADC sampler capacitors
 over the last four holds that the S/H samples in input-short before it
-freezes. Runs of the bench on the nominal circuit with the core extracted
-(`signoff sim signoff/bhasel.toml padread --samples 0` at each corner) gave
-the figures in the table below.
+freezes. The nominal circuit with the core extracted gave the figures in
+the table below (padread bench of the clean-clone sign-off run of section
+5).
 
 ==========  ============  ===================  ==========
 Corner      Reading (mV)  Running offset (mV)  Error (mV)
 ==========  ============  ===================  ==========
-typical     -0.0017       -0.0025              0.0008
-slow_cold   +0.0012       +0.0046              0.0034
-fast_hot    +0.0347       +0.0088              0.0259
+typical     +0.0122       +0.0036              0.0086
+slow_cold   +0.0047       +0.0084              0.0037
+fast_hot    +0.0572       +0.0278              0.0294
 ==========  ============  ===================  ==========
 
-With the sequence started 1 us later, after 22 S/H clocks instead of 12,
-the error moved by 2 uV at slow_cold and by 0.1 uV at fast_hot. The error
-at fast_hot is the curvature of the droop across the three reads.
+On an earlier revision of the circuit, with the sequence started 1 us
+later, after 22 S/H clocks instead of 12, the error moved by 2 uV at
+slow_cold and by 0.1 uV at fast_hot. The error at fast_hot is the curvature
+of the droop across the three reads.
 
 The timing of the controller is given in the table below.
 
@@ -700,47 +723,67 @@ arises in hold and is not yet found (section 1.27).
 8. Crossings and mismatch outside CI
 ====================================
 
-The crossings below were run once by `make crossings` on the circuit of
-this revision, with the core extracted. They are not part of CI. The table
-gives the figures of the loop, cm, startup and settle benches, each against
-the same limits as the locked rows.
+The loop and settle benches were run at the crossings on the circuit of
+this revision, with the core extracted (`signoff sim
+crossings/crossings.toml loop settle` and, for fast_hot at 1.08 V,
+`signoff sim signoff/bhasel.toml loop settle --corner fast_hot --at
+vdd=1.08`). They are not part of CI. The table below gives their figures,
+each against the same limits as the locked rows.
 
-=======================  =======  =====  =========  =======  ========  ========  ========
-Crossing                 pm_hold  pm_cm  pm_reset   hold_cm  startup   level     settling
-                         (deg)    (deg)  _cm (deg)  (mV)     (cycles)  (mV)      (mV)
-=======================  =======  =====  =========  =======  ========  ========  ========
-ss, 85 C, 1.08 V, bcs    87.5     67.4   55.9       +26.3    8         +20.5     0.09
-sf, 27 C, 1.2 V          95.0     70.1   60.7       +21.2    10        +16.4     0.29
-fs, 27 C, 1.2 V          94.3     70.2   61.3       +6.0     10        -0.3      0.58
-ff, 85 C, 1.08 V, bcs    88.4     67.0   57.0       -35.3    9         -32.1     0.36
-slow_cold, fixed iref    not run  -      -          +94.7    10        +83.4     0.21
-fast_hot, fixed iref     not run  -      -          -87.6    8         -85.2     0.60
-=======================  =======  =====  =========  =======  ========  ========  ========
+=======================  =======  ========  =====  ===========  ========
+Crossing                 pm_hold  pm_reset  pm_cm  pm_reset_cm  settling
+                         (deg)    (deg)     (deg)  (deg)        (mV)
+=======================  =======  ========  =====  ===========  ========
+ss, 85 C, 1.08 V, bcs    86.8     88.4      65.7   53.1         0.09
+sf, 27 C, 1.2 V          94.5     97.6      67.7   56.6         0.17
+fs, 27 C, 1.2 V          93.7     97.8      67.6   56.8         0.19
+fast_hot, 1.08 V         87.7     88.4      64.8   53.1         0.61
+=======================  =======  ========  =====  ===========  ========
 
-Every crossing meets every row with iref tracking rppd. With a fixed 10 uA
+At sf ngspice found no operating point for the settle deck as it stands
+(gmin stepping, source stepping and the transient operating point all
+failed), with this core and with the core of the previous revision alike.
+The sf figure therefore comes from the same deck started with the supplies
+ramped from 0 V over 50 ns (`--at vstart=0 --at tramp=50n`).
+
+The cm and startup benches were last run at the crossings by `make
+crossings` on an earlier revision, before the pre-reset and the sink-gate
+restore, and have not been repeated. Their figures are in the table below.
+
+=======================  =======  ========  ========
+Crossing                 hold_cm  startup   level
+                         (mV)     (cycles)  (mV)
+=======================  =======  ========  ========
+ss, 85 C, 1.08 V, bcs    +26.3    8         +20.5
+sf, 27 C, 1.2 V          +21.2    10        +16.4
+fs, 27 C, 1.2 V          +6.0     10        -0.3
+ff, 85 C, 1.08 V, bcs    -35.3    9         -32.1
+slow_cold, fixed iref    +94.7    10        +83.4
+fast_hot, fixed iref     -87.6    8         -85.2
+=======================  =======  ========  ========
+
+With iref tracking rppd every crossing met every row. With a fixed 10 uA
 iref the hold CM misses its 60 mV limit at slow_cold and fast_hot, because
 V2 is then no longer a ratio of resistors. The iref pin must therefore be
 the bandgap voltage over an rppd resistor, and the fixed-iref case stands in
-signoff/pending.
-
-The settling column comes from the earlier reading against the end of a
-frozen hold. The hold_cm column and the mismatch figures below come from the
-cm bench as it then stood, started from the latched operating point. It now starts
-from zero, which at slow_cold reads 52.3 mV where the old start read
-79.2 mV on this circuit (Bhasel design failures, section 2.10). The
-crossings and the mismatch run have not been repeated with the new start.
+signoff/pending. The hold_cm column and the mismatch figures below come from
+the cm bench as it then stood, started from the latched operating point. It
+now starts from zero, which at slow_cold read 52.3 mV where the old start
+read 79.2 mV on that circuit (Bhasel design failures, section 2.10).
 
 The cm bench was run with 20 mismatch samples at fast_hot by `make
 mismatch`. The hold CM error ranged from -65.4 to -24.3 mV (sigma 10.7 mV,
-nominal -47.3 mV), and one sample of 20 lies outside the 60 mV limit. The
+nominal -47.3 mV), and one sample of 20 lies outside the 60 mV limit,
+and mismatch samples at slow_cold exceed +60 mV as well. The
 locked row hold_cm_mismatch is judged at typical (worst of 20: +38.9 mV).
 The 300 samples at typical of the same target have not been run.
 
 The padread bench was run once with 10 mismatch samples at slow_cold, by
 the command of `make padread-mismatch` (`signoff sim
 crossings/padread_mismatch.toml padread --corner slow_cold --samples 10`,
-extracted core), on the circuit and controller of this revision. The table below gives the reading, the
-running offset and the reading error of each sample.
+extracted core), on the circuit of the previous revision, before the
+sink-gate restore, and has not been repeated since. The table below gives
+the reading, the running offset and the reading error of each sample.
 
 =========  ============  ==============  ==========
 Sample     Reading (mV)  Running offset  Error (mV)

@@ -588,6 +588,12 @@ table below gives them with their state in this revision.
      - high
      - Sink gates set to vbn during pr, keepers 6 um long.
      - Row settling, read against a long hold, every corner.
+   * - R37
+     - The datasheet gave the pins' excursion as input CM, no earliest ADC
+       sampler closing, and the hold-CM mismatch miss at fast_hot only.
+     - medium
+     - Pin table, section 3 and section 8 corrected.
+     - None, documents only.
 
 9. Review of the third revision
 ===============================

@@ -306,53 +306,37 @@ def test_settle_keeps_adc_pedestal_apart(tmp_path, pedestal):
         assert figures[f"pedestal_{name}_mv"] == pytest.approx(-polarity * pedestal * late, abs=5e-3)
 
 
-def test_settle_rejects_long_hold_still_moving(tmp_path):
-    settle_bench(tmp_path / "settle.dat", (+1, -1), long_tau=300.0)
-    with pytest.raises(WaveformError, match="is still moving after 300 ns"):
+@pytest.mark.parametrize("settings, problem", [
+    ({"long_tau": 300.0}, "is still moving after 300 ns"),
+    ({"long": 300.0}, "lasts 300 ns, at least 500 ns are needed"),
+    ({"polarities": (+1, +1)}, "two full-scale steps to pos"),
+    ({"polarities": (+1,)}, "1 long holds"),
+    ({"tail_cycles": 3}, "3 holds after the last long hold"),
+    ({"ordinary": 3}, "after 3 ordinary holds, at least 4 are needed"),
+])
+def test_settle_rejects_bad_record(tmp_path, settings, problem):
+    settings = {"polarities": (+1, -1), **settings}
+    settle_bench(tmp_path / "settle.dat", **settings)
+    with pytest.raises(WaveformError, match=problem):
         measure("settle", tmp_path)
 
 
-def test_settle_rejects_glitch_in_long_hold(tmp_path):
+@pytest.mark.parametrize("garble, problem", [
+    (lambda value: f"{float(value) + 1e-3:.12e}", "is still moving"),
+    (lambda value: value + "x", "non-numeric field"),
+])
+def test_settle_rejects_garbled_long_hold(tmp_path, garble, problem):
+    # one ADC sample 1.5 us in, inside the flat part of the first long hold
     path = tmp_path / "settle.dat"
     settle_bench(path, (+1, -1))
     lines = path.read_text().splitlines()
-    rows = [index for index, line in enumerate(lines[1:], start=1)
-            if abs(float(line.split()[0]) - 1.5e-6) < 0.05e-9]
-    fields = lines[rows[0]].split()
-    fields[1] = f"{float(fields[1]) + 1e-3:.12e}"
-    lines[rows[0]] = " ".join(fields)
+    row = next(index for index, line in enumerate(lines[1:], start=1)
+               if abs(float(line.split()[0]) - 1.5e-6) < 0.05e-9)
+    fields = lines[row].split()
+    fields[1] = garble(fields[1])
+    lines[row] = " ".join(fields)
     path.write_text("\n".join(lines) + "\n")
-    with pytest.raises(WaveformError, match="is still moving"):
-        measure("settle", tmp_path)
-
-
-def test_settle_rejects_short_long_hold(tmp_path):
-    settle_bench(tmp_path / "settle.dat", (+1, -1), long=300.0)
-    with pytest.raises(WaveformError, match="lasts 300 ns, at least 500 ns are needed"):
-        measure("settle", tmp_path)
-
-
-def test_settle_rejects_same_polarity(tmp_path):
-    settle_bench(tmp_path / "settle.dat", (+1, +1))
-    with pytest.raises(WaveformError, match="two full-scale steps to pos"):
-        measure("settle", tmp_path)
-
-
-def test_settle_rejects_one_long_hold(tmp_path):
-    settle_bench(tmp_path / "settle.dat", (+1,))
-    with pytest.raises(WaveformError, match="1 long holds"):
-        measure("settle", tmp_path)
-
-
-def test_settle_rejects_short_tail(tmp_path):
-    settle_bench(tmp_path / "settle.dat", (+1, -1), tail_cycles=3)
-    with pytest.raises(WaveformError, match="3 holds after the last long hold"):
-        measure("settle", tmp_path)
-
-
-def test_settle_rejects_long_hold_soon_after_step(tmp_path):
-    settle_bench(tmp_path / "settle.dat", (+1, -1), ordinary=3)
-    with pytest.raises(WaveformError, match="after 3 ordinary holds, at least 4 are needed"):
+    with pytest.raises(WaveformError, match=problem):
         measure("settle", tmp_path)
 
 

@@ -66,8 +66,9 @@ def number(value):
 
 def status_of(item):
     """The table's word for a sign-off verdict; a failure on the pending list is pending."""
-    return {"pass": "met", "fail": "pending" if "pending" in item else "missed"}.get(
-        item["status"], item["status"])
+    if "pending" in item and item["status"] in ("fail", "error"):
+        return "pending"
+    return {"pass": "met", "fail": "missed", "error": "no value"}.get(item["status"], item["status"])
 
 
 def read_run(folder):
@@ -180,28 +181,37 @@ FIGURE_ROWS = (
 
 
 def model_table():
-    """Parameters and figures of the model bench at each corner."""
+    """Parameters and figures of the model bench at each corner.
+
+    A corner where the model bench stopped before its parameters were
+    written is given as stopped, so its column stays visibly empty.
+    """
     lines = []
     figures, parameters = {}, {}
     for corner in CORNERS:
         folder = RUN / "spec/model" / corner
         try:
             text = (folder / "command.log").read_text()
+            if not (folder / "model_parameters.json").exists():
+                continue
             parameters[corner] = json.loads((folder / "model_parameters.json").read_text())
         except OSError as error:
             sys.exit(f"results_table: {error.filename}: {error.strerror}")
         figures[corner] = {name: float(value) for name, value in
                            re.findall(r"^(\w+) = (\S+)$", text, re.MULTILINE)}
 
+    def cell(corner, value, form, scale=1):
+        if corner not in parameters:
+            return "stopped"
+        value = value(corner)
+        value = value[0] if isinstance(value, list) else value
+        return form.format(scale * value)
+
     for name, text, scale, form in PARAMETER_ROWS:
-        cells = []
-        for corner in CORNERS:
-            value = parameters[corner][name]
-            value = value[0] if isinstance(value, list) else value
-            cells.append(form.format(scale * value))
-        lines.append([text, *cells])
+        lines.append([text, *(cell(corner, lambda c: parameters[c][name], form, scale)
+                              for corner in CORNERS)])
     for name, text, form in FIGURE_ROWS:
-        lines.append([text, *(form.format(figures[corner][name]) for corner in CORNERS)])
+        lines.append([text, *(cell(corner, lambda c: figures[c][name], form) for corner in CORNERS)])
     return lines
 
 

@@ -99,35 +99,9 @@ signoff/pending with their best figure and reason.
 
 <!-- end of results table -->
 
-The generated table above is still that of the previous revision's run.
-Its generator needs the model's parameters at every corner, and the
-clean-clone run of this revision (`.ci/run`, extracted core) stopped the
-model bench at slow_cold and fast_hot. The fast_hot stop is mended and the
-slow_cold one stands as bhasel:spec:s1_resistance in signoff/pending. The figures of that run, read from its
-build/signoff/bhasel/spec/values.csv, are given below for the rows that
-this revision changed.
-
-| Row | Limit | typical | slow_cold | fast_hot | Status |
-|---|---|---|---|---|---|
-| function (dB) | at least 58 | 83.5 | 84.1 | 70.7 | met |
-| thd (dBc) | at most -60 | -83.6 | -86.9 | -70.8 | met |
-| settling (mV) | at most 1 | 0.47 | 0.63 | 0.16 | met |
-| hold_cm (mV) | -60 to 60 | 12.8 | 52.5 | -47.2 | met |
-| hold_cm_mismatch (mV) | -60 to 60 | -14.1 to 23.5 (20 samples) |  |  | met |
-| power (mW) | at most 1.2 | 1.195 |  |  | met |
-| startup (cycles) | at most 10 | 9 | 10 | 9 | met |
-| startup_level (mV) | -60 to 60 | 10.3 | 49.3 | -42.8 | met |
-| pad_reading (mV) | at most 1 | 0.0062 | 0.0018 | 0.019 | met |
-| sumnode_reset (mV) | at least -100 | -51.6 | -18.4 | -88.0 | met |
-| sumnode_hold (mV) | at least -150 | -118.2 | -100.9 | -131.1 | met |
-| headroom (mV) | at least 25 | 34.9 | 39.1 | -48.2 | pending |
-| pm_hold, pm_reset (deg) | at least 55, 45 | 94.3, 98.8 | 103.8, 108.7 | 88.0, 87.9 | met |
-| pm_cm, pm_reset_cm (deg) | at least 45 | 70.3, 63.0 | 74.5, 66.9 | 65.9, 58.4 | met |
-| noise (uV) | at most 150 |  | 201.2 at 85 C |  | pending |
-| model_thd_agreement_db (dB) | at most 3 | 7.85 |  |  | pending |
-
-In the same run bhasel_core passed (DRC, LVS, core_pm_hold), and the flow
-gave 0 violations, 58.9 ns of setup slack and 0.135 ns of hold slack.
+The model bench stopped at slow_cold, where its static hold-loop step
+does not meet the bench's own settle check (signoff/pending), so the model
+rows and s1_resistance have no value there.
 
 The datasheet (doc/datasheet.rst) gives the operation, the test controller's
 states and timing, the curves, the error model and the runs outside CI.
