@@ -63,13 +63,11 @@ XM7n  outn on   vdd  vdd sg13_lv_pmos w=90u  l=0.3u ng=9
 XM8p  outp g8p  vss  vss sg13_lv_nmos w=27.9u l=1u  ng=3    $ 113 uA, three sink units
 XM8n  outn g8n  vss  vss sg13_lv_nmos w=27.9u l=1u  ng=3
 * The sink gates follow the source gates through Cb, so a falling output is
-* pulled down as hard as a rising one is pushed. With a class-A sink the
-* falling side slewed alone, and the hold CM moved with the sample size.
-* Each sink gate is set back to vbn during the pre-reset, while op and on are
-* shorted, so every hold starts from the same gate level. A keeper fast
-* enough to do this within the hold left a 30 ns tail in every hold, and a
-* slow keeper alone carried the gates' offset from one hold to the next. The
-* keepers now only hold the DC level where no pre-reset comes.
+* pulled down as hard as a rising one is pushed. Each sink gate is set back
+* to vbn during the pre-reset, while op and on are shorted, so every hold
+* starts from the same gate level. The keepers only hold the DC level where
+* no pre-reset comes, and must stay slow, because a keeper that moves the
+* gate within a hold leaves a tail on the held output.
 XCbp  g8p  op   cap_cmim w=18.3u l=18.3u                    $ 0.5 pF against 0.25 pF of sink gate
 XCbn  g8n  on   cap_cmim w=18.3u l=18.3u
 XMbp  g8p  vdd  vbn  vss sg13_lv_nmos w=0.15u l=6u          $ about 0.3 Mohm, corner near 0.7 MHz

@@ -309,30 +309,30 @@ README's table of results is the same table.
      - Status
    * - function_typical (dB)
      - at least 58
-     - 81.3
+     - 91.9
      - 
      - 
      - extracted core
      - met
    * - function (dB)
      - at least 58
-     - 81.3
-     - 82.4
-     - 61.9
+     - 91.9
+     - 87.8
+     - 71.5
      - extracted core
      - met
    * - thd (dBc)
      - at most -60
-     - -87.2
-     - -86.6
-     - -61.9
+     - -97.7
+     - -91.7
+     - -71.6
      - extracted core
      - met
    * - settling (mV)
      - at most 1
-     - 0.46
-     - 0.74
-     - 0.62
+     - 0.15
+     - 0.56
+     - 0.51
      - extracted core
      - met
    * - noise (uV)
@@ -344,28 +344,28 @@ README's table of results is the same table.
      - pending
    * - hold_cm (mV)
      - -60 to 60
-     - 14.7
-     - 52.4
-     - -45.8
+     - 12.0
+     - 51.3
+     - -45.3
      - extracted core
      - met
    * - hold_cm_mismatch (mV)
      - -60 to 60
-     - 39.0 (worst of 20)
+     - 30.0 (worst of 20)
      - 
      - 
      - extracted core
      - met
    * - pm_hold (deg)
      - at least 55
-     - 94.3
-     - 101.9
-     - 88.2
+     - 93.8
+     - 103.4
+     - 87.5
      - extracted core
      - met
    * - offset (mV)
      - -15 to 15
-     - 8.32 (3 sigma of 20)
+     - 9.01 (3 sigma of 20)
      - 
      - 
      - extracted core
@@ -379,44 +379,44 @@ README's table of results is the same table.
      - met
    * - thd_typical (dBc)
      - at most -66
-     - -87.2
+     - -97.7
      - 
      - 
      - extracted core
      - met, stretch
    * - model_sndr (dB)
      - at least 58
-     - 63.2
-     - 63.8
-     - 59.3
+     - 
+     - 
+     - 
      - model
-     - met, stretch
+     - not measured, stretch
    * - pm_reset (deg)
      - at least 45
-     - 99.3
-     - 109.6
-     - 88.2
+     - 97.6
+     - 107.9
+     - 86.6
      - extracted core
      - met
    * - pm_cm (deg)
      - at least 45
-     - 69.8
-     - 72.9
-     - 66.0
+     - 67.6
+     - 71.4
+     - 63.9
      - extracted core
      - met
    * - startup (cycles)
      - at most 10
+     - 8
      - 10.0
-     - 9
      - 9
      - extracted core
      - met
    * - pad_reading (mV)
      - at most 1
-     - 0.0021
-     - 0.057
-     - 0.0016
+     - 0.0086
+     - 0.0037
+     - 0.029
      - extracted core
      - met
    * - model_thd (dBc)
@@ -449,39 +449,39 @@ README's table of results is the same table.
      - met
    * - flow_setup (ns)
      - at least 0
-     - 58.8
+     - 58.9
      - 
      - 
      - routed controller
      - met
    * - flow_hold (ns)
      - at least 0
-     - 0.13
+     - 0.14
      - 
      - 
      - routed controller
      - met
    * - startup_level (mV)
      - -60 to 60
-     - 9.44
-     - 46.4
-     - -42.0
+     - 10.6
+     - 48.5
+     - -42.9
      - extracted core
      - met
    * - pm_reset_cm (deg)
      - at least 45
-     - 60.9
-     - 63.9
-     - 57.0
+     - 56.7
+     - 61.1
+     - 52.7
      - extracted core
      - met
    * - headroom (mV)
      - at least 25
-     - 94.0
+     - 34.9
      - 39.1
-     - 57.4
+     - -48.2
      - schematic
-     - met
+     - pending
    * - headroom_vg75 (mV)
      - at least 50
      - 
@@ -489,23 +489,37 @@ README's table of results is the same table.
      - 4.15
      - schematic
      - pending
+   * - sumnode_reset (mV)
+     - at least -100
+     - -50.2
+     - -16.9
+     - -86.8
+     - extracted core
+     - met
+   * - sumnode_hold (mV)
+     - at least -150
+     - -117.6
+     - -100.3
+     - -130.7
+     - extracted core
+     - met
    * - s1_resistance (ohm)
      - at most 20
-     - 7.03
-     - 14.9
-     - 5.21
+     - 
+     - 
+     - 
      - model
-     - met
+     - pending
    * - core_pm_hold (deg)
      - at least 55
-     - 94.4
-     - 102.9
-     - 85.9
+     - 93.9
+     - 104.4
+     - 85.2
      - extracted core alone
      - met
    * - model_thd_agreement_db, goal (dB)
      - at most 3
-     - 4.2
+     - 6.29
      - 
      - 
      - model against transistors
@@ -545,7 +559,7 @@ as well as the settling within the hold. At fast_hot most of it is the
 share of the previous sample that the reset level keeps, about 0.5 mV in
 the first hold after the step, and at slow_cold the main loop still settles
 at 40 ns. The error and the droop of the long hold are given in the table
-below (settle bench, signoff sim, extracted core).
+below (settle bench of the sign-off run, extracted core).
 
 ===========  ============  ================  ================
 Corner       Settling      Droop, positive   Droop, negative
@@ -560,9 +574,10 @@ fast_hot     0.51          0.007             -0.005
 =========
 
 The curves below were drawn by tools/plots.py from the run folders of the
-sign-off run of section 5, except the noise contributors, which come from a
+sign-off run of section 5, except two. The noise contributors come from a
 schematic run of the noise bench so that the devices keep their names, and
-the amplitude sweep, which comes from `make amplitude`.
+the amplitude sweep comes from `make amplitude`. Both were run on an
+earlier revision, before the sink-gate restore, and have not been repeated.
 
 .. figure:: tone_spectrum.png
 
@@ -588,8 +603,8 @@ the amplitude sweep, which comes from `make amplitude`.
 
 .. figure:: noise.png
 
-   The ten largest noise contributors in hold and in reset, noise bench of
-   the sign-off run, slow_cold at 85 C, extracted core.
+   The ten largest noise contributors in hold and in reset, noise bench,
+   schematic run of an earlier revision, slow_cold at 85 C.
 
 .. figure:: model_thd.png
 
@@ -600,7 +615,7 @@ the amplitude sweep, which comes from `make amplitude`.
 
 .. figure:: core_layout.png
 
-   The drawn core, 338 um by 91 um, from layout/core.py. The input pair is
+   The drawn core, 354 um by 91 um, from layout/core.py. The input pair is
    a common-centroid ABBA array with dummies, with the replica pair beside
    it in the same rows and orientation.
 
@@ -640,85 +655,87 @@ below.
      - slow_cold
      - fast_hot
    * - feedback factor in hold
-     - 0.496
-     - 0.496
      - 0.495
+     - stopped
+     - 0.494
    * - CM feedback factor in hold
-     - 0.931
-     - 0.938
-     - 0.923
+     - 0.928
+     - stopped
+     - 0.919
    * - C1 (pF)
      - 4.00
-     - 4.40
+     - stopped
      - 3.60
    * - hold slew rate, rising step (V/us)
      - 43
-     - 39
-     - 40
+     - stopped
+     - 41
    * - hold time constant, rising step (ns)
-     - 4.42
-     - 5.38
-     - 3.97
+     - 4.41
+     - stopped
+     - 3.99
    * - hold to ADC sampling edge (ns)
      - 47.9
-     - 46.9
+     - stopped
      - 48.4
    * - noise of one held sample (uV rms)
      - 196
-     - 181
-     - 307
+     - stopped
+     - 308
    * - virtual-ground CM in hold (mV)
      - 2.1
-     - 24.5
+     - stopped
      - -28.7
    * - S1 at a 0.35 V input (ohm)
      - 7.0
-     - 14.9
+     - stopped
      - 5.2
    * - least open-loop gain over +/-0.4 V (dB)
      - 70.4
-     - 70.7
+     - stopped
      - 65.6
    * - THD of the switch term (dBc)
      - -91.6
-     - -79.4
+     - stopped
      - -101.2
    * - THD of the finite-gain term (dBc)
-     - -107.2
-     - -109.1
-     - -95.5
+     - -107.1
+     - stopped
+     - -95.4
    * - THD of the settling term (dBc)
-     - -110.8
-     - -95.7
-     - -117.8
+     - -111.1
+     - stopped
+     - -117.7
    * - model THD, 64 samples (dBc)
      - -91.4
-     - -79.3
-     - -94.0
+     - stopped
+     - -93.9
    * - model SNDR, 4096 samples (dB)
      - 63.2
-     - 63.8
-     - 59.3
+     - stopped
+     - 59.2
    * - model hold CM error (mV)
      - +9.6
-     - +46.4
+     - stopped
      - -52.7
 
 .. end of model table
 
-The sign-off run puts the model 4.2 dB below the transistor THD at
-typical (-91.4 against -87.2 dBc), where the transistor record is near the
-simulator's floor at reltol 1e-3, and 7.3 dB above it at slow_cold (-79.3
-against -86.6 dBc). Runs of the sampling network alone show why: the
-model's switch term is right in size, but the bottom-plate switch S2,
-which carries the tracking current and sets the sampling instant, adds a
-third harmonic of the same size at nearly the opposite phase, which the
-model lacks (Bhasel design failures, section 1.26). The goal of 3 dB
-between the model and the transistor THD at typical therefore stays open
-after three recorded attempts. At fast_hot the transistors give -61.9 dBc
-against the model's -94.0 dBc; the sampling network's share of it is the
-leakage of the off input-short switch and its dummy, and the larger part
-arises in hold and is not yet found (section 1.27).
+The sign-off run puts the model 6.3 dB above the transistor THD at
+typical (-91.4 against -97.7 dBc), where the transistor record is near the
+simulator's floor at reltol 1e-3 and moves by up to 3 dB between whole
+runs. On earlier revisions the model lay 4.2 dB below it (-91.4 against
+-87.2 dBc). Runs of the sampling network alone showed why: the model's
+switch term is right in size, but the bottom-plate switch S2, which
+carries the tracking current and sets the sampling instant, adds a third
+harmonic of the same size at nearly the opposite phase, which the model
+lacks (Bhasel design failures, section 1.26). The goal of 3 dB between the
+model and the transistor THD at typical therefore stays open after three
+recorded attempts. At fast_hot the transistors give -71.6 dBc against the
+model's -93.9 dBc (section 1.27). The model bench stops at slow_cold,
+where its static hold-loop step, in which no pre-reset comes to set the
+sink gates back, still moves 1.0 mV between 35 and 45 ns against the
+bench's own 1 mV check, so that column is empty (signoff/pending).
 
 8. Crossings and mismatch outside CI
 ====================================

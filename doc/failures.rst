@@ -683,8 +683,12 @@ Keeper             pm_hold   pm_reset  pm_cm     pm_reset_cm
 =================  ========  ========  ========  ===========
 
 The 6 um keeper was kept for its settling margin at slow_cold, where the
-main loop alone still leaves about 0.4 mV at 40 ns. The figures of the
-built circuit are in the characteristics of the datasheet.
+main loop alone still leaves about 0.4 mV at 40 ns. The noise estimate
+read 201.2 uV before and 201.1 uV after the change, and the hold CM 12.8,
+52.5 and -47.2 mV before and 12.0, 51.3 and -45.3 mV after at typical,
+slow_cold and fast_hot (noise and cm benches of the clean-clone sign-off
+runs before and after, extracted core). The figures of the built circuit
+are in the characteristics of the datasheet.
 
 2. Benches and tools
 ====================

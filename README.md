@@ -67,41 +67,44 @@ signoff/pending with their best figure and reason.
 
 | Row | Limit | typical | slow_cold | fast_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| function_typical (dB) | at least 58 | 81.3 |  |  | extracted core | met |
-| function (dB) | at least 58 | 81.3 | 82.4 | 61.9 | extracted core | met |
-| thd (dBc) | at most -60 | -87.2 | -86.6 | -61.9 | extracted core | met |
-| settling (mV) | at most 1 | 0.46 | 0.74 | 0.62 | extracted core | met |
+| function_typical (dB) | at least 58 | 91.9 |  |  | extracted core | met |
+| function (dB) | at least 58 | 91.9 | 87.8 | 71.5 | extracted core | met |
+| thd (dBc) | at most -60 | -97.7 | -91.7 | -71.6 | extracted core | met |
+| settling (mV) | at most 1 | 0.15 | 0.56 | 0.51 | extracted core | met |
 | noise (uV) | at most 150 |  | 201.1 at 85 C |  | extracted core, estimate | pending |
-| hold_cm (mV) | -60 to 60 | 14.7 | 52.4 | -45.8 | extracted core | met |
-| hold_cm_mismatch (mV) | -60 to 60 | 39.0 (worst of 20) |  |  | extracted core | met |
-| pm_hold (deg) | at least 55 | 94.3 | 101.9 | 88.2 | extracted core | met |
-| offset (mV) | -15 to 15 | 8.32 (3 sigma of 20) |  |  | extracted core | met |
+| hold_cm (mV) | -60 to 60 | 12.0 | 51.3 | -45.3 | extracted core | met |
+| hold_cm_mismatch (mV) | -60 to 60 | 30.0 (worst of 20) |  |  | extracted core | met |
+| pm_hold (deg) | at least 55 | 93.8 | 103.4 | 87.5 | extracted core | met |
+| offset (mV) | -15 to 15 | 9.01 (3 sigma of 20) |  |  | extracted core | met |
 | power (mW) | at most 1.2 | 1.19 |  |  | extracted core | met |
-| thd_typical (dBc) | at most -66 | -87.2 |  |  | extracted core | met, stretch |
-| model_sndr (dB) | at least 58 | 63.2 | 63.8 | 59.3 | model | met, stretch |
-| pm_reset (deg) | at least 45 | 99.3 | 109.6 | 88.2 | extracted core | met |
-| pm_cm (deg) | at least 45 | 69.8 | 72.9 | 66.0 | extracted core | met |
-| startup (cycles) | at most 10 | 10.0 | 9 | 9 | extracted core | met |
-| pad_reading (mV) | at most 1 | 0.0021 | 0.057 | 0.0016 | extracted core | met |
+| thd_typical (dBc) | at most -66 | -97.7 |  |  | extracted core | met, stretch |
+| model_sndr (dB) | at least 58 |  |  |  | model | not measured, stretch |
+| pm_reset (deg) | at least 45 | 97.6 | 107.9 | 86.6 | extracted core | met |
+| pm_cm (deg) | at least 45 | 67.6 | 71.4 | 63.9 | extracted core | met |
+| startup (cycles) | at most 10 | 8 | 10.0 | 9 | extracted core | met |
+| pad_reading (mV) | at most 1 | 0.0086 | 0.0037 | 0.029 | extracted core | met |
 | model_thd (dBc) | printed | -91.4 |  |  | model | printed, stretch |
 | logic_bench | at most 0 | 0 |  |  | Icarus | met |
 | logic_reset | at most 0 | 0 |  |  | Icarus | met |
 | flow_violations | at most 0 | 0 |  |  | routed controller | met |
-| flow_setup (ns) | at least 0 | 58.8 |  |  | routed controller | met |
-| flow_hold (ns) | at least 0 | 0.13 |  |  | routed controller | met |
-| startup_level (mV) | -60 to 60 | 9.44 | 46.4 | -42.0 | extracted core | met |
-| pm_reset_cm (deg) | at least 45 | 60.9 | 63.9 | 57.0 | extracted core | met |
-| headroom (mV) | at least 25 | 94.0 | 39.1 | 57.4 | schematic | met |
+| flow_setup (ns) | at least 0 | 58.9 |  |  | routed controller | met |
+| flow_hold (ns) | at least 0 | 0.14 |  |  | routed controller | met |
+| startup_level (mV) | -60 to 60 | 10.6 | 48.5 | -42.9 | extracted core | met |
+| pm_reset_cm (deg) | at least 45 | 56.7 | 61.1 | 52.7 | extracted core | met |
+| headroom (mV) | at least 25 | 34.9 | 39.1 | -48.2 | schematic | pending |
 | headroom_vg75 (mV) | at least 50 |  |  | 4.15 | schematic | pending |
-| s1_resistance (ohm) | at most 20 | 7.03 | 14.9 | 5.21 | model | met |
-| core_pm_hold (deg) | at least 55 | 94.4 | 102.9 | 85.9 | extracted core alone | met |
-| model_thd_agreement_db, goal (dB) | at most 3 | 4.2 |  |  | model against transistors | pending |
+| sumnode_reset (mV) | at least -100 | -50.2 | -16.9 | -86.8 | extracted core | met |
+| sumnode_hold (mV) | at least -150 | -117.6 | -100.3 | -130.7 | extracted core | met |
+| s1_resistance (ohm) | at most 20 |  |  |  | model | pending |
+| core_pm_hold (deg) | at least 55 | 93.9 | 104.4 | 85.2 | extracted core alone | met |
+| model_thd_agreement_db, goal (dB) | at most 3 | 6.29 |  |  | model against transistors | pending |
 
 <!-- end of results table -->
 
 The model bench stopped at slow_cold, where its static hold-loop step
-does not meet the bench's own settle check (signoff/pending), so the model
-rows and s1_resistance have no value there.
+does not meet the bench's own settle check (signoff/pending), so the run
+recorded no model_sndr or s1_resistance value. The datasheet's model table
+gives the bench's figures at typical and fast_hot.
 
 The datasheet (doc/datasheet.rst) gives the operation, the test controller's
 states and timing, the curves, the error model and the runs outside CI.
