@@ -200,18 +200,17 @@ def model_table():
         figures[corner] = {name: float(value) for name, value in
                            re.findall(r"^(\w+) = (\S+)$", text, re.MULTILINE)}
 
-    def cell(corner, value, form, scale=1):
+    def cell(source, corner, name, form, scale=1):
         if corner not in parameters:
             return "stopped"
-        value = value(corner)
+        value = source[corner][name]
         value = value[0] if isinstance(value, list) else value
         return form.format(scale * value)
 
     for name, text, scale, form in PARAMETER_ROWS:
-        lines.append([text, *(cell(corner, lambda c: parameters[c][name], form, scale)
-                              for corner in CORNERS)])
+        lines.append([text, *(cell(parameters, corner, name, form, scale) for corner in CORNERS)])
     for name, text, form in FIGURE_ROWS:
-        lines.append([text, *(cell(corner, lambda c: figures[c][name], form) for corner in CORNERS)])
+        lines.append([text, *(cell(figures, corner, name, form) for corner in CORNERS)])
     return lines
 
 
