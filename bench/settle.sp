@@ -8,6 +8,7 @@ Bhasel settle bench: full-scale steps and long holds of each polarity
 .param tramp  = 1n
 .param vicm   = 0.15
 .param ampl   = 0.2
+.param tedge  = 5n
 
 * ------------------------------------------------------------------------------
 * Input steps
@@ -19,11 +20,14 @@ Bhasel settle bench: full-scale steps and long holds of each polarity
 * positive full scale land on the holds at 1.0 us and 2.8 us. Each step
 * follows at least four ordinary holds of the other sign and is followed by
 * four ordinary holds of its own input and one long hold. From 4.3 us the
-* input is zero, so the last reset gives the reference residue.
-Vsp    sp     0  pwl(0 {vicm} 0.46u {vicm} 0.465u {vicm+ampl} 0.96u {vicm+ampl} 0.965u {vicm-ampl}
-+                    2.76u {vicm-ampl} 2.765u {vicm+ampl} 4.26u {vicm+ampl} 4.265u {vicm})
-Vsn    sn     0  pwl(0 {vicm} 0.46u {vicm} 0.465u {vicm-ampl} 0.96u {vicm-ampl} 0.965u {vicm+ampl}
-+                    2.76u {vicm+ampl} 2.765u {vicm-ampl} 4.26u {vicm-ampl} 4.265u {vicm})
+* input is zero, so the last reset gives the reference residue. Every edge
+* lasts tedge: the settling row reads 5 ns edges, and the fast-edge row of
+* the configuration sets 1 ns, which pulls the C1 top plates furthest below
+* ground in reset.
+Vsp    sp     0  pwl(0 {vicm} 0.46u {vicm} {0.46u+tedge} {vicm+ampl} 0.96u {vicm+ampl} {0.96u+tedge} {vicm-ampl}
++                    2.76u {vicm-ampl} {2.76u+tedge} {vicm+ampl} 4.26u {vicm+ampl} {4.26u+tedge} {vicm})
+Vsn    sn     0  pwl(0 {vicm} 0.46u {vicm} {0.46u+tedge} {vicm-ampl} 0.96u {vicm-ampl} {0.96u+tedge} {vicm+ampl}
++                    2.76u {vicm+ampl} {2.76u+tedge} {vicm-ampl} 4.26u {vicm-ampl} {4.26u+tedge} {vicm})
 
 * ------------------------------------------------------------------------------
 * Clock with two stops

@@ -370,6 +370,39 @@ def test_settle_rejects_record_starting_at_the_step(tmp_path):
         measure("settle", tmp_path)
 
 
+# The fast-edge settling row runs the settle deck with its steps' edge set by
+# the configuration. Its steps must start 10 ns into a clk-high (reset) and
+# last no more than 1 ns.
+
+ROOT = Path(__file__).parent.parent
+
+
+def spice_seconds(text):
+    scale = {"n": 1e-9, "u": 1e-6, "p": 1e-12}
+    text = text.strip().lower()
+    return float(text[:-1]) * scale[text[-1]] if text[-1] in scale else float(text)
+
+
+def test_fast_edge_row_steps_fast_and_inside_reset():
+    import re
+    import tomllib
+
+    config = tomllib.loads((ROOT / "signoff" / "bhasel.toml").read_text())
+    rows = [row for row in config["spec"] if row["name"] == "settling_fast_edge"]
+    assert len(rows) == 1 and rows[0]["figure"] == "settle.error_mv" and rows[0]["max"] <= 1
+    edge = spice_seconds(rows[0]["at"]["tedge"])
+    assert 0 < edge <= 1e-9
+
+    deck = (ROOT / "bench" / "settle.sp").read_text()
+    source = re.search(r"^Vsp .*?pwl\((.*?)\)", deck, re.S | re.M).group(1)
+    assert "{0.96u+tedge}" in source and "{2.76u+tedge}" in source
+    clock = re.search(r"^Vclk\s+\S+\s+\S+\s+pulse\(0 \{vdd\} (\S+)", deck, re.M).group(1)
+    first_rise, period = spice_seconds(clock), 100e-9
+    for start in (0.96e-6, 2.76e-6):
+        into_reset = (start - first_rise) % period
+        assert into_reset == pytest.approx(10e-9, abs=1e-12)
+
+
 # ------------------------------------------------------------------------------
 # Offset and hold common mode
 # ------------------------------------------------------------------------------
