@@ -52,8 +52,18 @@ XS5n  qn   ph1      gn   vss sg13_lv_nmos w=1u   l=0.13u ng=1
 * S2, S3 and S5 are kept narrow. Their sources see the virtual ground kicked
 * to 0.1 V below vss at the start of hold, and their subthreshold current
 * lands on the summing node.
-XS6p  bp   ph2      gp   vss sg13_lv_nmos w=10u  l=0.13u ng=2    $ 110 ohm or less within 0.1 V of vss
-XS6n  bn   ph2      gn   vss sg13_lv_nmos w=10u  l=0.13u ng=2
+* S6 is split at a middle node, which Sm holds at ground through reset. A
+* fast input edge in reset takes the C1 top plate up to 0.3 V below ground
+* while S2 holds it, and a single off S6 then drew charge from the floating
+* summing node into the reset level. The outer half closes and opens after
+* the inner one, on ph2s, so the charge it releases as it opens stays off the
+* summing node.
+XS6p  bp   ph2s     mp   vss sg13_lv_nmos w=20u  l=0.13u ng=4    $ 55 ohm, 165 ohm with S6g
+XS6n  bn   ph2s     mn   vss sg13_lv_nmos w=20u  l=0.13u ng=4
+XS6gp mp   ph2      gp   vss sg13_lv_nmos w=10u  l=0.13u ng=2    $ same width on the summing node as before the split
+XS6gn mn   ph2      gn   vss sg13_lv_nmos w=10u  l=0.13u ng=2
+XSmp  mp   ph1      vss  vss sg13_lv_nmos w=0.5u l=0.13u ng=1    $ narrow, since it leaks into the plate between ph1 and ph2
+XSmn  mn   ph1      vss  vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XS8p  fp   ph2      gp   vss sg13_lv_nmos w=10u  l=0.13u ng=2    $ 110 ohm or less within 0.1 V of vss
 XS8n  fn   ph2      gn   vss sg13_lv_nmos w=10u  l=0.13u ng=2
 * S7 closes in two steps. The narrow S7w meets the two C1 input plates
@@ -83,14 +93,19 @@ XSpr  outp pr       outn vss sg13_lv_nmos w=20u  l=0.13u ng=2    $ 200 ohm at 0.
 * ------------------------------------------------------------------------------
 * Charge dummies
 * ------------------------------------------------------------------------------
-* S6 and S8 release their channel charge onto the floating summing node when
-* ph2 falls. A shorted dummy of half their width takes it back. Its gate is
-* ph2 inverted at the switch gates, so the dummy turns on only after S6 and S8
-* are off and turns off only after they are on, when its own charge spreads
-* over the bottom plates.
-XIdg  gdum ph2               vdd vss sg13g2_inv_4
+* S6g and S8 release their channel charge onto the floating summing node
+* when ph2 falls. A shorted dummy of half their width takes it back. Its gate
+* is ph2 inverted at the switch gates, so the dummy turns on only after S6g
+* and S8 are off and turns off only after they are on, when its own charge
+* spreads over the bottom plates. The outer S6 and its dummy on the middle
+* node follow one and two inverters later.
+XIdg  gdum  ph2              vdd vss sg13g2_inv_8
+XId2  ph2s  gdum             vdd vss sg13g2_inv_8           $ 100 fF of outer S6 gates
+XId3  gdum2 ph2s             vdd vss sg13g2_inv_8
 XDgp  gp   gdum     gp   vss sg13_lv_nmos w=10u  l=0.13u ng=2
 XDgn  gn   gdum     gn   vss sg13_lv_nmos w=10u  l=0.13u ng=2
+XDmp  mp   gdum2    mp   vss sg13_lv_nmos w=20u  l=0.13u ng=4    $ gives back the outer S6's charge at the start of hold
+XDmn  mn   gdum2    mn   vss sg13_lv_nmos w=20u  l=0.13u ng=4
 
 * ------------------------------------------------------------------------------
 * Wire estimates
@@ -108,5 +123,9 @@ Cwpn  pn   vss 5f
 Cwgp  gp   vss 5f
 Cwgn  gn   vss 5f
 Cwgd  gdum vss 3f
+Cwmp  mp   vss 3f
+Cwmn  mn   vss 3f
+Cwps  ph2s vss 5f
+Cwg2  gdum2 vss 3f
 
 .ends switches

@@ -102,9 +102,17 @@ um by 6 um keeper holds their DC level where no pre-reset comes, as in a
 frozen hold. pr is made from the gated phases, so it cannot fire while a
 frozen hold holds ph2 high. At the start of hold, a narrow S7 (about 2
 kohm) meets the two C1 input plates first and the full-width S7 follows on
-ph2d, so the input plates move at a pace that the opamp follows. Shorted
-dummies on gp and gn take back the channel charge that S6 and S8 release
-when ph2 falls.
+ph2d, so the input plates move at a pace that the opamp follows.
+
+S6 is split at a middle node, which a 0.5 um switch (Sm) holds at ground
+through ph1. An input edge in reset pulls the C1 top plate of the falling
+half up to 0.3 V below ground while S2 holds it, and the outer half of S6
+then draws its leakage from Sm and not from the floating summing node. The
+outer half closes and opens on ph2s, ph2 through two inverters at the
+switches, so it opens after the inner half. Shorted dummies on gp and gn
+take back the channel charge that the inner S6 and S8 release when ph2
+falls, and a dummy on each middle node, one inverter later again, gives
+back the charge that the outer half draws at the start of hold.
 
 The timing of the ph2 to ph1 change is given in the table below, in ns
 after the rising clk edge at the clk pin (whole circuit, extracted core,
@@ -550,6 +558,9 @@ section 1.30).
 
 The settling error is read 40 ns into the first hold after a full-scale
 step from the other sign, against the settled value of the same input. The
+step comes 10 ns into reset. Its edge lasts 5 ns for the settling row and
+1 ns for the project's settling_fast_edge row, which pulls the C1 top plate
+furthest below ground. The
 settled value comes from the fifth hold of that input, which the stopped
 clock stretches to 850 ns. A line is fitted to it from 300 ns on and
 brought back to 40 ns, so its droop is removed, and the hold must lie

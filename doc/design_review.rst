@@ -594,6 +594,13 @@ table below gives them with their state in this revision.
      - medium
      - Pin table, section 3 and section 8 corrected.
      - None, documents only.
+   * - R38
+     - A 1 ns input edge in reset pulled a C1 plate below ground past
+       the off S6 (2.05 mV).
+     - high
+     - S6 split, middle node grounded in reset (review findings in the
+       failures list, section 1.33).
+     - Rows settling_fast_edge, sumnode_reset.
 
 9. Review of the third revision
 ===============================

@@ -690,6 +690,60 @@ slow_cold and fast_hot (noise and cm benches of the clean-clone sign-off
 runs before and after, extracted core). The figures of the built circuit
 are in the characteristics of the datasheet.
 
+1.33 Fast input edge past the off S6
+------------------------------------
+
+A full-scale step with a 1 ns edge, 10 ns into reset, left the first hold
+after it 2.05 mV short of its settled value at fast_hot (settle deck with
+tedge at 1 ns, signoff sim, extracted core), 2.37 mV at ff, 1.08 V, 85 C,
+and 0.28 and 0.53 mV at typical and slow_cold. The settle deck had stepped
+its input over 5 ns, which read 0.51 mV at fast_hot. In reset the step
+reaches the C1 top plate through C1 while S2, about 1 kohm, holds it at
+ground, so the plate of the falling half dipped to about -0.29 V. The off
+S6 between that plate and the floating summing node then had 0.29 V of
+gate-source voltage at 85 C, and the charge it drew from the summing node
+and C2 was stored in the reset level at the ph1e falling edge. The later
+holds of the same input carry none of it.
+
+S6 is now split at a middle node, which a 0.5 um Sm holds at ground on ph1,
+so in reset the outer half draws its leakage from Sm, and the inner half,
+10 um wide as S6 was, sees the middle node 24 mV below ground at fast_hot
+(review run with a 1 um Sm). The attempts are in the table below, each at
+fast_hot with the extracted core, as hand runs of the flattened decks or
+signoff sim runs of a working copy. A fresh review of the first split found
+that the outer half's channel charge reached the summing node through the
+inner half as ph2 fell, taking sumnode_reset past its limit, that the wider
+switch took about 7 mV from the hold CM, and that Sm leaks into the middle
+node and the plate in the gap between ph1 and ph2, so Sm is 0.5 um wide.
+The outer half therefore runs on ph2s, ph2 through two inverters at the
+switches, so it opens after the inner half, and a 20 um dummy on the middle
+node, one inverter later again, gives back at the start of hold the charge
+that the outer half draws there.
+
+==============================================  =========  ==========  =======  =======
+Attempt                                         1 ns edge  sumnode     hold CM  THD
+                                                (mV)       reset (mV)  (mV)     (dBc)
+==============================================  =========  ==========  =======  =======
+As built, one 10 um S6                          2.05       -86.8       -45.3    -71.6
+Split 20 um and 10 um, 1 um Sm                  0.54       -116.6               -69.0
+Split 20 um and 20 um, 15 um dummy on gp        0.63
+15 um middle-node dummy on gdum, 0.5 um Sm                 -110.6      -45.8
+The same, gdum from an inv_16                              -101.7
+Outer half on ph2s, 10 um dummy on gdum2        0.46       -82.5       -50.3    -69.7
+Outer half on ph2s, 20 um dummy (built)         0.45       -82.7       -45.8    -70.1
+==============================================  =========  ==========  =======  =======
+
+The settling figures are from the settle deck with 1 ns edges and the
+sumnode_reset figures from the sumnode deck. The hold CM comes from the cm
+bench, the THD from the tone bench, and the as-built figures from the
+clean-clone sign-off run of the previous revision, except the 1 ns edge.
+THD at fast_hot falls from -71.7 dBc (tone bench, signoff sim of the
+previous revision) to -70.1 dBc. Neither a 0.15 um Sm (-69.8 dBc) nor a
+40 um outer half (-70.0 dBc) moves it, so it is not Sm's leakage or the
+added resistance. The row keeps more than 10 dB of margin, and its cause
+was not pursued further. The figures of the built circuit at every corner
+are in the characteristics of the datasheet.
+
 2. Benches and tools
 ====================
 

@@ -104,7 +104,9 @@ def table():
                 cells.append(number(re.match(r"\S+", item["text"]).group(0)) + f" ({SAMPLED[name]})"
                              if corner == "typical" else "")
             elif len(at) == 1:
-                suffix = at[0]["where"][len(corner):].strip()
+                # the row's own parameters are in its name, a temperature is printed
+                own = {f"{key}={value}" for key, value in row.get("at", {}).items()}
+                suffix = " ".join(word for word in at[0]["where"].split()[1:] if word not in own)
                 cells.append(number(at[0]["value"]) + (f" at {suffix.replace('temp=', '')} C"
                                                         if suffix else ""))
             else:
