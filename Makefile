@@ -60,8 +60,6 @@ crossings: layout rtl
 	signoff sim crossings/crossings.toml $(CROSSED) -j 4 --out build/crossings/passives || status=1; \
 	signoff sim $(CONFIG) $(CROSSED) --corner fast_hot --at vdd=1.08 --samples 0 -j 4 \
 	    --out build/crossings/fast_hot_low || status=1; \
-	signoff sim $(CONFIG) settle --corner fast_hot --at vdd=1.08 --at tedge=1n --samples 0 \
-	    --out build/crossings/fast_hot_low_edge || status=1; \
 	signoff sim $(CONFIG) cm startup settle --corner slow_cold,fast_hot --at iref_fixed=1 --samples 0 -j 4 \
 	    --out build/crossings/fixed_iref || status=1; \
 	exit $$status

@@ -126,9 +126,9 @@ Event                      slow_cold  typical  fast_hot
 ADC sampler opens          0.14       0.09     0.05
 ph2 falls                  0.69       0.44     0.31
 pr rises                   1.57       1.04     0.80
-ph1e rises                 2.00       1.30     0.99
-ph1 rises                  2.08       1.35     1.03
-pr falls                   9.29       6.51     5.39
+ph1e rises                 2.01       1.32     1.00
+ph1 rises                  2.08       1.37     1.03
+pr falls                   9.29       6.53     5.40
 =========================  =========  =======  ========
 
 The sampler opens 0.55 ns ahead of the ph2 falling edge at slow_cold, and
@@ -139,15 +139,15 @@ the table below, in ns after the falling clk edge (same runs).
 Event                      slow_cold  typical  fast_hot
 =========================  =========  =======  ========
 ph1e falls                 0.65       0.40     0.28
-ph1 falls                  1.79       1.18     0.88
-ph2 rises                  3.13       2.08     1.60
-ADC sampler closes         3.26       2.16     1.65
+ph1 falls                  1.79       1.18     0.89
+ph2 rises                  3.13       2.09     1.60
+ADC sampler closes         3.26       2.17     1.66
 =========================  =========  =======  ========
 
 The ADC sampler must close only after ph2 rises, so its track signal must
 rise no earlier than that delay after the falling clk edge. A sampler that
 closes while ph1 is still high fails the settling row at slow_cold. The
-track signal of the benches closes it 0.05 to 0.13 ns after ph2 rises. At
+track signal of the benches closes it 0.06 to 0.13 ns after ph2 rises. At
 the ph1 to ph2 change, ph2d and with it the full-width S7 rise 5.3, 3.9
 and 3.4 ns after ph2 at slow_cold, typical and fast_hot.
 
@@ -317,77 +317,77 @@ README's table of results is the same table.
      - Status
    * - function_typical (dB)
      - at least 58
-     - 91.9
+     - 92.8
      - 
      - 
      - extracted core
      - met
    * - function (dB)
      - at least 58
-     - 91.9
-     - 87.8
-     - 71.5
+     - 92.8
+     - 87.7
+     - 70.2
      - extracted core
      - met
    * - thd (dBc)
      - at most -60
-     - -97.7
-     - -91.7
-     - -71.6
+     - -96.1
+     - -90.7
+     - -70.2
      - extracted core
      - met
    * - settling (mV)
      - at most 1
-     - 0.15
-     - 0.56
-     - 0.51
+     - 0.16
+     - 0.61
+     - 0.45
      - extracted core
      - met
    * - noise (uV)
      - at most 150
      - 
-     - 201.1 at 85 C
+     - 201.9 at 85 C
      - 
      - extracted core, estimate
      - pending
    * - hold_cm (mV)
      - -60 to 60
-     - 12.0
-     - 51.3
-     - -45.3
+     - 12.3
+     - 51.9
+     - -46.0
      - extracted core
      - met
    * - hold_cm_mismatch (mV)
      - -60 to 60
-     - 30.0 (worst of 20)
+     - 30.3 (worst of 20)
      - 
      - 
      - extracted core
      - met
    * - pm_hold (deg)
      - at least 55
-     - 93.8
-     - 103.4
-     - 87.5
+     - 94.6
+     - 104.3
+     - 88.3
      - extracted core
      - met
    * - offset (mV)
      - -15 to 15
-     - 9.01 (3 sigma of 20)
+     - 9.194 (3 sigma of 20)
      - 
      - 
      - extracted core
      - met
    * - power (mW)
      - at most 1.2
-     - 1.19
+     - 1.197
      - 
      - 
      - extracted core
      - met
    * - thd_typical (dBc)
      - at most -66
-     - -97.7
+     - -96.1
      - 
      - 
      - extracted core
@@ -408,28 +408,28 @@ README's table of results is the same table.
      - met
    * - pm_cm (deg)
      - at least 45
-     - 67.6
-     - 71.4
-     - 63.9
+     - 67.8
+     - 71.5
+     - 64.2
      - extracted core
      - met
    * - startup (cycles)
      - at most 10
      - 8
-     - 10.0
+     - 10
      - 9
      - extracted core
      - met
    * - pad_reading (mV)
      - at most 1
-     - 0.0086
-     - 0.0037
-     - 0.029
+     - 0.0068
+     - 0.004
+     - 0.03
      - extracted core
      - met
    * - model_thd (dBc)
      - printed
-     - -91.4
+     - -91.3
      - 
      - 
      - model
@@ -471,9 +471,9 @@ README's table of results is the same table.
      - met
    * - startup_level (mV)
      - -60 to 60
-     - 10.6
-     - 48.5
-     - -42.9
+     - 10.8
+     - 49.0
+     - -43.4
      - extracted core
      - met
    * - pm_reset_cm (deg)
@@ -494,21 +494,28 @@ README's table of results is the same table.
      - at least 50
      - 
      - 
-     - 4.15
+     - 4.152
      - schematic
      - pending
    * - sumnode_reset (mV)
      - at least -100
-     - -50.2
-     - -16.9
-     - -86.8
+     - -49.8
+     - -15.6
+     - -82.4
      - extracted core
      - met
    * - sumnode_hold (mV)
      - at least -150
-     - -117.6
-     - -100.3
-     - -130.7
+     - -127.9
+     - -119.3
+     - -133.3
+     - extracted core
+     - met
+   * - settling_fast_edge (mV)
+     - at most 1
+     - 0.16
+     - 0.58
+     - 0.45
      - extracted core
      - met
    * - s1_resistance (ohm)
@@ -520,14 +527,14 @@ README's table of results is the same table.
      - pending
    * - core_pm_hold (deg)
      - at least 55
-     - 93.9
-     - 104.4
-     - 85.2
+     - 94.7
+     - 105.3
+     - 82.4
      - extracted core alone
      - met
    * - model_thd_agreement_db, goal (dB)
      - at most 3
-     - 6.29
+     - 4.756
      - 
      - 
      - model against transistors
@@ -560,26 +567,26 @@ The settling error is read 40 ns into the first hold after a full-scale
 step from the other sign, against the settled value of the same input. The
 step comes 10 ns into reset. Its edge lasts 5 ns for the settling row and
 1 ns for the project's settling_fast_edge row, which pulls the C1 top plate
-furthest below ground. The
-settled value comes from the fifth hold of that input, which the stopped
-clock stretches to 850 ns. A line is fitted to it from 300 ns on and
-brought back to 40 ns, so its droop is removed, and the hold must lie
-within 20 uV of that line. Both values are read on the ADC capacitors while
-the ADC tracks, so the error holds what the S/H keeps of the previous sample
-as well as the settling within the hold. At fast_hot most of it is the
-share of the previous sample that the reset level keeps, about 0.5 mV in
+furthest below ground. The settled value comes from the fifth hold of that
+input, which the stopped clock stretches to 850 ns. A line is fitted to it
+from 300 ns on and brought back to 40 ns, so its droop is removed, and the
+hold must lie within 20 uV of that line. Both values are read on the ADC
+capacitors while the ADC tracks, so the error holds what the S/H keeps of
+the previous sample as well as the settling within the hold. At fast_hot most of it is the
+share of the previous sample that the reset level keeps, about 0.45 mV in
 the first hold after the step, and at slow_cold the main loop still settles
-at 40 ns. The error and the droop of the long hold are given in the table
-below (settle bench of the sign-off run, extracted core).
+at 40 ns. The error with each edge and the droop of the long hold after the
+5 ns steps are given in the table below (settle bench of the sign-off run,
+extracted core).
 
-===========  ============  ================  ================
-Corner       Settling      Droop, positive   Droop, negative
-             error (mV)    hold (mV/us)      hold (mV/us)
-===========  ============  ================  ================
-typical      0.15          0.024             0.027
-slow_cold    0.56          0.006             0.004
-fast_hot     0.51          0.007             -0.005
-===========  ============  ================  ================
+===========  ==========  ==========  ================  ================
+Corner       5 ns edge   1 ns edge   Droop, positive   Droop, negative
+             (mV)        (mV)        hold (mV/us)      hold (mV/us)
+===========  ==========  ==========  ================  ================
+typical      0.16        0.16        0.025             0.027
+slow_cold    0.61        0.58        0.006             0.005
+fast_hot     0.45        0.45        0.009             -0.002
+===========  ==========  ==========  ================  ================
 
 6. Curves
 =========
@@ -666,33 +673,33 @@ below.
      - slow_cold
      - fast_hot
    * - feedback factor in hold
-     - 0.495
+     - 0.490
      - stopped
-     - 0.494
+     - 0.489
    * - CM feedback factor in hold
-     - 0.928
+     - 0.911
      - stopped
-     - 0.919
+     - 0.900
    * - C1 (pF)
      - 4.00
      - stopped
      - 3.60
    * - hold slew rate, rising step (V/us)
-     - 43
+     - 42
      - stopped
-     - 41
+     - 40
    * - hold time constant, rising step (ns)
-     - 4.41
+     - 4.49
      - stopped
-     - 3.99
+     - 4.16
    * - hold to ADC sampling edge (ns)
      - 47.9
      - stopped
      - 48.4
    * - noise of one held sample (uV rms)
-     - 196
+     - 197
      - stopped
-     - 308
+     - 316
    * - virtual-ground CM in hold (mV)
      - 2.1
      - stopped
@@ -712,28 +719,28 @@ below.
    * - THD of the finite-gain term (dBc)
      - -107.1
      - stopped
-     - -95.4
+     - -95.3
    * - THD of the settling term (dBc)
-     - -111.1
+     - -109.4
      - stopped
-     - -117.7
+     - -114.2
    * - model THD, 64 samples (dBc)
-     - -91.4
+     - -91.3
      - stopped
-     - -93.9
+     - -93.6
    * - model SNDR, 4096 samples (dB)
-     - 63.2
+     - 63.1
      - stopped
-     - 59.2
+     - 59.0
    * - model hold CM error (mV)
-     - +9.6
+     - +9.7
      - stopped
-     - -52.7
+     - -53.4
 
 .. end of model table
 
-The sign-off run puts the model 6.3 dB above the transistor THD at
-typical (-91.4 against -97.7 dBc), where the transistor record is near the
+The sign-off run puts the model 4.8 dB above the transistor THD at
+typical (-91.3 against -96.1 dBc), where the transistor record is near the
 simulator's floor at reltol 1e-3 and moves by up to 3 dB between whole
 runs. On earlier revisions the model lay 4.2 dB below it (-91.4 against
 -87.2 dBc). Runs of the sampling network alone showed why: the model's
@@ -742,8 +749,8 @@ carries the tracking current and sets the sampling instant, adds a third
 harmonic of the same size at nearly the opposite phase, which the model
 lacks (Bhasel design failures, section 1.26). The goal of 3 dB between the
 model and the transistor THD at typical therefore stays open after three
-recorded attempts. At fast_hot the transistors give -71.6 dBc against the
-model's -93.9 dBc (section 1.27). The model bench stops at slow_cold,
+recorded attempts. At fast_hot the transistors give -70.2 dBc against the
+model's -93.6 dBc (section 1.27). The model bench stops at slow_cold,
 where its static hold-loop step, in which no pre-reset comes to set the
 sink gates back, still moves 1.0 mV between 35 and 45 ns against the
 bench's own 1 mV check, so that column is empty (signoff/pending).
@@ -755,24 +762,25 @@ The loop and settle benches were run at the crossings on the circuit of
 this revision, with the core extracted (`signoff sim
 crossings/crossings.toml loop settle` and, for fast_hot at 1.08 V,
 `signoff sim signoff/bhasel.toml loop settle --corner fast_hot --at
-vdd=1.08`). They are not part of CI. The table below gives their figures,
-each against the same limits as the locked rows.
+vdd=1.08`, which runs the settle deck with 5 ns and with 1 ns edges). They
+are not part of CI. The table below gives their figures, each against the
+same limits as the locked rows.
 
-=======================  =======  ========  =====  ===========  ========
-Crossing                 pm_hold  pm_reset  pm_cm  pm_reset_cm  settling
-                         (deg)    (deg)     (deg)  (deg)        (mV)
-=======================  =======  ========  =====  ===========  ========
-ss, 85 C, 1.08 V, bcs    86.8     88.4      65.7   53.1         0.09
-sf, 27 C, 1.2 V          94.5     97.6      67.7   56.6         0.17
-fs, 27 C, 1.2 V          93.7     97.8      67.6   56.8         0.19
-fast_hot, 1.08 V         87.7     88.4      64.8   53.1         0.61
-=======================  =======  ========  =====  ===========  ========
+=======================  =======  ========  =====  ===========  ========  =========
+Crossing                 pm_hold  pm_reset  pm_cm  pm_reset_cm  settling  1 ns edge
+                         (deg)    (deg)     (deg)  (deg)        (mV)      (mV)
+=======================  =======  ========  =====  ===========  ========  =========
+ss, 85 C, 1.08 V, bcs    87.9     88.5      66.3   53.3         0.08
+sf, 27 C, 1.2 V          95.3     97.7      68.3   56.8         0.18
+fs, 27 C, 1.2 V          94.5     97.8      68.3   56.9         0.20
+fast_hot, 1.08 V         88.6     88.5      65.5   53.2         0.46      0.45
+=======================  =======  ========  =====  ===========  ========  =========
 
-At sf ngspice found no operating point for the settle deck as it stands
-(gmin stepping, source stepping and the transient operating point all
-failed), with this core and with the core of the previous revision alike.
-The sf figure therefore comes from the same deck started with the supplies
-ramped from 0 V over 50 ns (`--at vstart=0 --at tramp=50n`).
+At sf and fs ngspice found no operating point for the settle deck as it
+stands (gmin stepping, source stepping and the transient operating point
+all failed). Those figures therefore come from the same deck started with
+the supplies ramped from 0 V over 50 ns (`--at vstart=0 --at tramp=50n`).
+The 1 ns edge was run at fast_hot, 1.08 V alone among the crossings.
 
 The cm and startup benches were last run at the crossings by `make
 crossings` on an earlier revision, before the pre-reset and the sink-gate

@@ -59,8 +59,12 @@ def number(value):
     value = float(value)
     if abs(value) >= 100:
         return f"{value:.1f}"
+    if value.is_integer():
+        return f"{value:.0f}"
+    if abs(value) >= 1:
+        return f"{value:.3f}" if abs(value) < 10 else f"{value:.1f}"
     if abs(value) >= 0.1:
-        return f"{value:.2f}".rstrip("0").rstrip(".") if abs(value) < 10 else f"{value:.1f}"
+        return f"{value:.2f}".rstrip("0").rstrip(".")
     return f"{value:.2g}"
 
 
@@ -104,8 +108,8 @@ def table():
                 cells.append(number(re.match(r"\S+", item["text"]).group(0)) + f" ({SAMPLED[name]})"
                              if corner == "typical" else "")
             elif len(at) == 1:
-                # the row's own parameters are in its name, a temperature is printed
-                own = {f"{key}={value}" for key, value in row.get("at", {}).items()}
+                # the row's own parameters other than temperature are in its name
+                own = {f"{key}={value}" for key, value in row.get("at", {}).items() if key != "temp"}
                 suffix = " ".join(word for word in at[0]["where"].split()[1:] if word not in own)
                 cells.append(number(at[0]["value"]) + (f" at {suffix.replace('temp=', '')} C"
                                                         if suffix else ""))

@@ -67,37 +67,38 @@ signoff/pending with their best figure and reason.
 
 | Row | Limit | typical | slow_cold | fast_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| function_typical (dB) | at least 58 | 91.9 |  |  | extracted core | met |
-| function (dB) | at least 58 | 91.9 | 87.8 | 71.5 | extracted core | met |
-| thd (dBc) | at most -60 | -97.7 | -91.7 | -71.6 | extracted core | met |
-| settling (mV) | at most 1 | 0.15 | 0.56 | 0.51 | extracted core | met |
-| noise (uV) | at most 150 |  | 201.1 at 85 C |  | extracted core, estimate | pending |
-| hold_cm (mV) | -60 to 60 | 12.0 | 51.3 | -45.3 | extracted core | met |
-| hold_cm_mismatch (mV) | -60 to 60 | 30.0 (worst of 20) |  |  | extracted core | met |
-| pm_hold (deg) | at least 55 | 93.8 | 103.4 | 87.5 | extracted core | met |
-| offset (mV) | -15 to 15 | 9.01 (3 sigma of 20) |  |  | extracted core | met |
-| power (mW) | at most 1.2 | 1.19 |  |  | extracted core | met |
-| thd_typical (dBc) | at most -66 | -97.7 |  |  | extracted core | met, stretch |
+| function_typical (dB) | at least 58 | 92.8 |  |  | extracted core | met |
+| function (dB) | at least 58 | 92.8 | 87.7 | 70.2 | extracted core | met |
+| thd (dBc) | at most -60 | -96.1 | -90.7 | -70.2 | extracted core | met |
+| settling (mV) | at most 1 | 0.16 | 0.61 | 0.45 | extracted core | met |
+| noise (uV) | at most 150 |  | 201.9 at 85 C |  | extracted core, estimate | pending |
+| hold_cm (mV) | -60 to 60 | 12.3 | 51.9 | -46.0 | extracted core | met |
+| hold_cm_mismatch (mV) | -60 to 60 | 30.3 (worst of 20) |  |  | extracted core | met |
+| pm_hold (deg) | at least 55 | 94.6 | 104.3 | 88.3 | extracted core | met |
+| offset (mV) | -15 to 15 | 9.194 (3 sigma of 20) |  |  | extracted core | met |
+| power (mW) | at most 1.2 | 1.197 |  |  | extracted core | met |
+| thd_typical (dBc) | at most -66 | -96.1 |  |  | extracted core | met, stretch |
 | model_sndr (dB) | at least 58 |  |  |  | model | not measured, stretch |
 | pm_reset (deg) | at least 45 | 97.6 | 107.9 | 86.6 | extracted core | met |
-| pm_cm (deg) | at least 45 | 67.6 | 71.4 | 63.9 | extracted core | met |
-| startup (cycles) | at most 10 | 8 | 10.0 | 9 | extracted core | met |
-| pad_reading (mV) | at most 1 | 0.0086 | 0.0037 | 0.029 | extracted core | met |
-| model_thd (dBc) | printed | -91.4 |  |  | model | printed, stretch |
+| pm_cm (deg) | at least 45 | 67.8 | 71.5 | 64.2 | extracted core | met |
+| startup (cycles) | at most 10 | 8 | 10 | 9 | extracted core | met |
+| pad_reading (mV) | at most 1 | 0.0068 | 0.004 | 0.03 | extracted core | met |
+| model_thd (dBc) | printed | -91.3 |  |  | model | printed, stretch |
 | logic_bench | at most 0 | 0 |  |  | Icarus | met |
 | logic_reset | at most 0 | 0 |  |  | Icarus | met |
 | flow_violations | at most 0 | 0 |  |  | routed controller | met |
 | flow_setup (ns) | at least 0 | 58.9 |  |  | routed controller | met |
 | flow_hold (ns) | at least 0 | 0.14 |  |  | routed controller | met |
-| startup_level (mV) | -60 to 60 | 10.6 | 48.5 | -42.9 | extracted core | met |
+| startup_level (mV) | -60 to 60 | 10.8 | 49.0 | -43.4 | extracted core | met |
 | pm_reset_cm (deg) | at least 45 | 56.7 | 61.1 | 52.7 | extracted core | met |
 | headroom (mV) | at least 25 | 34.9 | 39.1 | -48.2 | schematic | pending |
-| headroom_vg75 (mV) | at least 50 |  |  | 4.15 | schematic | pending |
-| sumnode_reset (mV) | at least -100 | -50.2 | -16.9 | -86.8 | extracted core | met |
-| sumnode_hold (mV) | at least -150 | -117.6 | -100.3 | -130.7 | extracted core | met |
+| headroom_vg75 (mV) | at least 50 |  |  | 4.152 | schematic | pending |
+| sumnode_reset (mV) | at least -100 | -49.8 | -15.6 | -82.4 | extracted core | met |
+| sumnode_hold (mV) | at least -150 | -127.9 | -119.3 | -133.3 | extracted core | met |
+| settling_fast_edge (mV) | at most 1 | 0.16 | 0.58 | 0.45 | extracted core | met |
 | s1_resistance (ohm) | at most 20 |  |  |  | model | pending |
-| core_pm_hold (deg) | at least 55 | 93.9 | 104.4 | 85.2 | extracted core alone | met |
-| model_thd_agreement_db, goal (dB) | at most 3 | 6.29 |  |  | model against transistors | pending |
+| core_pm_hold (deg) | at least 55 | 94.7 | 105.3 | 82.4 | extracted core alone | met |
+| model_thd_agreement_db, goal (dB) | at most 3 | 4.756 |  |  | model against transistors | pending |
 
 <!-- end of results table -->
 
