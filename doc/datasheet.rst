@@ -572,10 +572,10 @@ input, which the stopped clock stretches to 850 ns. A line is fitted to it
 from 300 ns on and brought back to 40 ns, so its droop is removed, and the
 hold must lie within 20 uV of that line. Both values are read on the ADC
 capacitors while the ADC tracks, so the error holds what the S/H keeps of
-the previous sample as well as the settling within the hold. At fast_hot most of it is the
-share of the previous sample that the reset level keeps, about 0.45 mV in
-the first hold after the step, and at slow_cold the main loop still settles
-at 40 ns. The error with each edge and the droop of the long hold after the
+the previous sample as well as the settling within the hold. At fast_hot
+most of it is the share of the previous sample that the reset level keeps,
+about 0.45 mV in the first hold after the step, and at slow_cold the main
+loop still settles at 40 ns. The error with each edge and the droop of the long hold after the
 5 ns steps are given in the table below (settle bench of the sign-off run,
 extracted core).
 

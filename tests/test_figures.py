@@ -3,7 +3,9 @@
 # ==============================================================================
 
 import math
+import re
 import shutil
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -384,9 +386,6 @@ def spice_seconds(text):
 
 
 def test_fast_edge_row_steps_fast_and_inside_reset():
-    import re
-    import tomllib
-
     config = tomllib.loads((ROOT / "signoff" / "bhasel.toml").read_text())
     rows = [row for row in config["spec"] if row["name"] == "settling_fast_edge"]
     assert len(rows) == 1 and rows[0]["figure"] == "settle.error_mv" and rows[0]["max"] <= 1
