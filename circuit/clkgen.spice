@@ -80,19 +80,20 @@ Xdrv2b  ph2b    p2                   vdd vss sg13g2_inv_2           $ 50 fF
 * ph1, so the outputs are still clamped when S4 and S5 close. It cannot rise
 * while ph2 is held high in a frozen hold. ph2d is ph2 less its first
 * nanoseconds, for the full-width S7.
-Xlate1  late1   ph1off               vdd vss sg13g2_dlygate4sd3_1
-Xlate2  late2   late1                vdd vss sg13g2_dlygate4sd3_1
-Xlate3  late3   late2                vdd vss sg13g2_dlygate4sd3_1
-Xlate4  late4   late3                vdd vss sg13g2_dlygate4sd3_1
-Xlate5  late5   late4                vdd vss sg13g2_dlygate4sd3_1
-Xlate6  late6   late5                vdd vss sg13g2_dlygate4sd3_1
-Xlate7  late7   late6                vdd vss sg13g2_dlygate4sd3_1
-Xlate8  late8   late7                vdd vss sg13g2_dlygate4sd3_1
-Xlate9  late9   late8                vdd vss sg13g2_dlygate4sd3_1
-Xlate10 late10  late9                vdd vss sg13g2_dlygate4sd3_1
-Xlate11 late11  late10               vdd vss sg13g2_dlygate4sd3_1
-Xlate12 late12  late11               vdd vss sg13g2_dlygate4sd3_1
-Xlate13 ph1offd late12               vdd vss sg13g2_dlygate4sd3_1
+*
+* The delay is one slow inverter into a MIM capacitor. Its long-channel
+* devices set the two edges apart and follow the corners as gate delays do:
+* pr ends 5.4, 7.5 and 4.5 ns after ph1 rises and ph2d rises 4.2, 5.2 and
+* 4.2 ns after ph2 at typical, slow_cold and fast_hot (clkgen alone with its
+* gate loads, hand runs). One slowly ramping node in place of a chain of
+* delay cells keeps the whole-circuit benches to few simulator steps.
+Xlate1  late1   ph1off               vdd vss sg13g2_dlygate4sd3_1   $ unit load on ph1off: the non-overlap gap never sees the slow inverter
+XMdan   dla     late1   vss vss sg13_lv_nmos w=0.3u l=3.2u          $ slow fall of dla: ph1offd rises about 4 ns into ph2
+XMdap   dla     late1   vdd vdd sg13_lv_pmos w=0.6u l=2.3u          $ slow rise of dla: ph1offd falls about 5 ns into ph1
+XCdla   dla     vss     cap_cmim w=5u l=5u                          $ about 40 fF timing capacitor
+XMdbn   dlb     dla     vss vss sg13_lv_nmos w=0.3u l=1u            $ long channels keep the crowbar current of
+XMdbp   dlb     dla     vdd vdd sg13_lv_pmos w=0.3u l=1u            $ the slow dla ramp small
+Xdlc    ph1offd dlb                  vdd vss sg13g2_buf_1           $ squares the edge for the two NAND gates
 Xprn    prn     ph2dly  ph1offd      vdd vss sg13g2_nand2_1
 Xdrvpr  pr      prn                  vdd vss sg13g2_inv_4           $ 85 fF of clamp and sink-gate restore gates
 Xdrvprb prb     prn                  vdd vss sg13g2_buf_4           $ 50 fF of Miller clamp gate in the core
@@ -136,18 +137,9 @@ Cwph2   ph2     vss 10f
 Cwph1b  ph1b    vss 3f
 Cwph2b  ph2b    vss 3f
 Cwlt1   late1   vss 1f
-Cwlt2   late2   vss 1f
-Cwlt3   late3   vss 1f
-Cwlt4   late4   vss 1f
-Cwlt5   late5   vss 1f
-Cwlt6   late6   vss 1f
-Cwlt7   late7   vss 1f
-Cwlt8   late8   vss 1f
-Cwlt9   late9   vss 1f
-Cwlt10  late10  vss 1f
-Cwlt11  late11  vss 1f
-Cwlt12  late12  vss 1f
-Cwlt13  ph1offd vss 1f
+Cwdla   dla     vss 1f
+Cwdlb   dlb     vss 1f
+Cwdlc   ph1offd vss 1f
 Cwprn   prn     vss 1f
 Cwpr    pr      vss 20f
 Cwprb   prb     vss 10f
