@@ -7,15 +7,17 @@ Bhasel startup bench: power-up with the outputs held at either rail
 * Every node starts at zero, the CMFB capacitors, V2 and C2 included. The
 * supplies ramp within the first hold, so counting holds from the start of
 * the file counts from supply-valid, at most one cycle early. Each rail
-* gets 96 holds, because the count is read against the settled CM of the
-* last 64 and the measurement refuses fewer than 80.
+* gets 81 holds: the count is read against the settled CM of the last 64,
+* and the measurement refuses fewer than 80. Cut to 80 holds, the 96-hold
+* records of a whole sign-off run gave the same counts at every corner and
+* final levels within 0.03 mV.
 .param vstart = 0
 .param tramp  = 50n
 .param fin    = {31/64*fs}
 .param ampl   = 0.2
 .param vicm   = 0.15
 .param rail   = 1
-.csparam tstop  = 9.6u
+.csparam tstop  = 8.1u
 
 * ------------------------------------------------------------------------------
 * Input tone and test controls

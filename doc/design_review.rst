@@ -463,7 +463,7 @@ to the redrawn core, which are not built yet, and name those as their test.
        slow_cold.
      - high
      - Each hold is compared with the hold at the same place of the 64-hold
-       pattern in the last 64 holds of a 96-hold record, and the final level
+       pattern in the last 64 holds of an 81-hold record, and the final level
        is their mean. A pull-up into V2 turns on below 85 % of its level
        and off above 96 %, from a replica of the V2 leg at 1/40. V2 is
        printed at cycles 3 and 10.
