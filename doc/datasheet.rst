@@ -94,8 +94,10 @@ switches on it would store a cubic of the last sample in the reset level. A
 pre-reset (pr) therefore shorts outp to outn in the switch network and op
 to on inside the core from the end of ph2 until about 5 ns into ph1, so S4
 meets an output that already sits at the output CM and Cc holds no
-differential charge that could push the outputs apart again. While pr is
-high, an NMOS switch also sets each class-AB sink gate back to vbn, so
+differential charge that could push the outputs apart again. The 5 ns come
+from one slow inverter into a 38 fF MIM capacitor in the clock generator,
+whose long-channel devices follow the corners as gate delays do. While pr
+is high, an NMOS switch also sets each class-AB sink gate back to vbn, so
 every hold starts from the same sink gate level and no earlier sample is
 carried in it. Outside pr the sink gates follow op through Cb, and a 0.15
 um by 6 um keeper holds their DC level where no pre-reset comes, as in a
@@ -116,8 +118,9 @@ back the charge that the outer half draws at the start of hold.
 
 The timing of the ph2 to ph1 change is given in the table below, in ns
 after the rising clk edge at the clk pin (whole circuit, extracted core,
-sumnode bench, signoff sim, which saves the clock, the phases and the ADC
-track signal). The ADC sampler opens on the track signal, ph2 AND NOT clk,
+sumnode bench of the clean-clone sign-off run, which saves the clock, the
+phases and the ADC track signal; 50 % crossings, median of the last five
+cycles). The ADC sampler opens on the track signal, ph2 AND NOT clk,
 ahead of the ph2 falling edge that the same clk edge starts.
 
 =========================  =========  =======  ========
@@ -127,8 +130,8 @@ ADC sampler opens          0.14       0.09     0.05
 ph2 falls                  0.69       0.44     0.31
 pr rises                   1.57       1.04     0.80
 ph1e rises                 2.01       1.32     1.00
-ph1 rises                  2.08       1.37     1.03
-pr falls                   9.29       6.53     5.40
+ph1 rises                  2.09       1.37     1.03
+pr falls                   9.47       6.64     5.44
 =========================  =========  =======  ========
 
 The sampler opens 0.55 ns ahead of the ph2 falling edge at slow_cold, and
@@ -140,16 +143,18 @@ Event                      slow_cold  typical  fast_hot
 =========================  =========  =======  ========
 ph1e falls                 0.65       0.40     0.28
 ph1 falls                  1.79       1.18     0.89
-ph2 rises                  3.13       2.09     1.60
-ADC sampler closes         3.26       2.17     1.66
+ph2 rises                  3.13       2.09     1.59
+ADC sampler closes         3.26       2.17     1.65
 =========================  =========  =======  ========
 
 The ADC sampler must close only after ph2 rises, so its track signal must
 rise no earlier than that delay after the falling clk edge. A sampler that
 closes while ph1 is still high fails the settling row at slow_cold. The
 track signal of the benches closes it 0.06 to 0.13 ns after ph2 rises. At
-the ph1 to ph2 change, ph2d and with it the full-width S7 rise 5.3, 3.9
-and 3.4 ns after ph2 at slow_cold, typical and fast_hot.
+the ph1 to ph2 change, ph2d and with it the full-width S7 rise 5.2, 4.2
+and 4.2 ns after ph2 at slow_cold, typical and fast_hot (the clock
+generator alone with its gate loads, hand runs; the sumnode bench does not
+save ph2d).
 
 Two kinds of switch deviate from the rule that every switch is an NMOS
 near ground or a PMOS near the supply. The output pre-reset is an NMOS
@@ -240,9 +245,9 @@ the table below (padread bench of the clean-clone sign-off run of section
 ==========  ============  ===================  ==========
 Corner      Reading (mV)  Running offset (mV)  Error (mV)
 ==========  ============  ===================  ==========
-typical     +0.0122       +0.0036              0.0086
-slow_cold   +0.0047       +0.0084              0.0037
-fast_hot    +0.0572       +0.0278              0.0294
+typical     +0.0104       +0.0049              0.0055
+slow_cold   +0.0025       +0.0065              0.0040
+fast_hot    +0.0563       +0.0254              0.0308
 ==========  ============  ===================  ==========
 
 On an earlier revision of the circuit, with the sequence started 1 us
@@ -293,15 +298,19 @@ rows, as the last whole sign-off run on the circuit of this revision
 measured them (`.ci/run` on a clean clone: `signoff run
 signoff/bhasel.toml` and `signoff run signoff/bhasel_core.toml`). Figures
 near the simulator's floor differ from run to run by up to 3 dB (Bhasel
-design failures, section 2.11). The source column says where each figure
-comes from. Extracted core means the whole circuit with the core extracted from
-its layout (capacitance only) and the other blocks as schematics with
-estimated wire loads, and schematic means every block as a schematic. The
-noise figure is an estimate from .noise plus sampled kT/C, read on the ADC
-capacitor, with the ADC sampler's own noise left out. The model rows come
-from the Python model fed by the model bench's block runs at each corner,
-which simulate the extracted core. Mismatch figures are at typical. The
-README's table of results is the same table.
+design failures, section 2.11). THD at slow_cold, -83.5 dBc in this run, is
+set by one hold of the 64 that lies 152 uV off the fitted tone, and hand
+runs of the same deck with a 0.19 ns step limit or at reltol 5e-4 gave
+-86.0 and -89.2 dBc (Bhasel design failures, section 2.18). The source
+column says where each figure comes from. Extracted core means the whole
+circuit with the core extracted from its layout (capacitance only) and the
+other blocks as schematics with estimated wire loads, and schematic means
+every block as a schematic. The noise figure is an estimate from .noise
+plus sampled kT/C, read on the ADC capacitor, with the ADC sampler's own
+noise left out. The model rows come from the Python model fed by the model
+bench's block runs at each corner, which simulate the extracted core.
+Mismatch figures are at typical. The README's table of results is the same
+table.
 
 .. results table, generated by tools/results_table.py
 
@@ -317,30 +326,30 @@ README's table of results is the same table.
      - Status
    * - function_typical (dB)
      - at least 58
-     - 92.8
+     - 98.9
      - 
      - 
      - extracted core
      - met
    * - function (dB)
      - at least 58
-     - 92.8
-     - 87.7
-     - 70.2
+     - 98.9
+     - 78.8
+     - 69.9
      - extracted core
      - met
    * - thd (dBc)
      - at most -60
-     - -96.1
-     - -90.7
-     - -70.2
+     - -101.5
+     - -83.5
+     - -70.0
      - extracted core
      - met
    * - settling (mV)
      - at most 1
      - 0.16
      - 0.61
-     - 0.45
+     - 0.46
      - extracted core
      - met
    * - noise (uV)
@@ -352,9 +361,9 @@ README's table of results is the same table.
      - pending
    * - hold_cm (mV)
      - -60 to 60
-     - 12.3
-     - 51.9
-     - -46.0
+     - 12.1
+     - 52.0
+     - -46.3
      - extracted core
      - met
    * - hold_cm_mismatch (mV)
@@ -366,28 +375,28 @@ README's table of results is the same table.
      - met
    * - pm_hold (deg)
      - at least 55
-     - 94.6
-     - 104.3
+     - 94.7
+     - 104.4
      - 88.3
      - extracted core
      - met
    * - offset (mV)
      - -15 to 15
-     - 9.194 (3 sigma of 20)
+     - 9.139 (3 sigma of 20)
      - 
      - 
      - extracted core
      - met
    * - power (mW)
      - at most 1.2
-     - 1.197
+     - 1.192
      - 
      - 
      - extracted core
      - met
    * - thd_typical (dBc)
      - at most -66
-     - -96.1
+     - -101.5
      - 
      - 
      - extracted core
@@ -401,16 +410,16 @@ README's table of results is the same table.
      - not measured, stretch
    * - pm_reset (deg)
      - at least 45
-     - 97.6
-     - 107.9
+     - 97.7
+     - 108.0
      - 86.6
      - extracted core
      - met
    * - pm_cm (deg)
      - at least 45
-     - 67.8
-     - 71.5
-     - 64.2
+     - 68.3
+     - 71.8
+     - 64.6
      - extracted core
      - met
    * - startup (cycles)
@@ -422,9 +431,9 @@ README's table of results is the same table.
      - met
    * - pad_reading (mV)
      - at most 1
-     - 0.0068
+     - 0.0055
      - 0.004
-     - 0.03
+     - 0.031
      - extracted core
      - met
    * - model_thd (dBc)
@@ -472,15 +481,15 @@ README's table of results is the same table.
    * - startup_level (mV)
      - -60 to 60
      - 10.8
-     - 49.0
+     - 48.9
      - -43.4
      - extracted core
      - met
    * - pm_reset_cm (deg)
      - at least 45
-     - 56.7
-     - 61.1
-     - 52.7
+     - 56.8
+     - 61.2
+     - 52.8
      - extracted core
      - met
    * - headroom (mV)
@@ -499,23 +508,23 @@ README's table of results is the same table.
      - pending
    * - sumnode_reset (mV)
      - at least -100
-     - -49.8
-     - -15.6
-     - -82.4
+     - -47.5
+     - -16.6
+     - -82.6
      - extracted core
      - met
    * - sumnode_hold (mV)
      - at least -150
-     - -127.9
-     - -119.3
-     - -133.3
+     - -128.0
+     - -118.5
+     - -133.2
      - extracted core
      - met
    * - settling_fast_edge (mV)
      - at most 1
      - 0.16
-     - 0.58
-     - 0.45
+     - 0.57
+     - 0.46
      - extracted core
      - met
    * - s1_resistance (ohm)
@@ -528,13 +537,13 @@ README's table of results is the same table.
    * - core_pm_hold (deg)
      - at least 55
      - 94.7
-     - 105.3
-     - 82.4
+     - 105.4
+     - 82.5
      - extracted core alone
      - met
    * - model_thd_agreement_db, goal (dB)
      - at most 3
-     - 4.756
+     - 10.1
      - 
      - 
      - model against transistors
@@ -583,9 +592,9 @@ extracted core).
 Corner       5 ns edge   1 ns edge   Droop, positive   Droop, negative
              (mV)        (mV)        hold (mV/us)      hold (mV/us)
 ===========  ==========  ==========  ================  ================
-typical      0.16        0.16        0.025             0.027
-slow_cold    0.61        0.58        0.006             0.005
-fast_hot     0.45        0.45        0.009             -0.002
+typical      0.16        0.16        0.023             0.026
+slow_cold    0.61        0.57        0.006             0.003
+fast_hot     0.46        0.46        0.009             -0.004
 ===========  ==========  ==========  ================  ================
 
 6. Curves
@@ -685,13 +694,13 @@ below.
      - stopped
      - 3.60
    * - hold slew rate, rising step (V/us)
-     - 42
+     - 43
      - stopped
      - 40
    * - hold time constant, rising step (ns)
-     - 4.49
+     - 4.53
      - stopped
-     - 4.16
+     - 4.19
    * - hold to ADC sampling edge (ns)
      - 47.9
      - stopped
@@ -723,7 +732,7 @@ below.
    * - THD of the settling term (dBc)
      - -109.4
      - stopped
-     - -114.2
+     - -114.1
    * - model THD, 64 samples (dBc)
      - -91.3
      - stopped
@@ -739,17 +748,18 @@ below.
 
 .. end of model table
 
-The sign-off run puts the model 4.8 dB above the transistor THD at
-typical (-91.3 against -96.1 dBc), where the transistor record is near the
-simulator's floor at reltol 1e-3 and moves by up to 3 dB between whole
-runs. On earlier revisions the model lay 4.2 dB below it (-91.4 against
+The sign-off run puts the model 10.1 dB above the transistor THD at
+typical (-91.3 against -101.5 dBc), where the transistor record is near
+the simulator's floor at reltol 1e-3. It read -96.1 dBc in the sign-off run
+of the revision before the clock generator's present delay, and whole runs
+of one revision have differed by up to 3 dB. On earlier revisions the model lay 4.2 dB below it (-91.4 against
 -87.2 dBc). Runs of the sampling network alone showed why: the model's
 switch term is right in size, but the bottom-plate switch S2, which
 carries the tracking current and sets the sampling instant, adds a third
 harmonic of the same size at nearly the opposite phase, which the model
 lacks (Bhasel design failures, section 1.26). The goal of 3 dB between the
 model and the transistor THD at typical therefore stays open after three
-recorded attempts. At fast_hot the transistors give -70.2 dBc against the
+recorded attempts. At fast_hot the transistors give -70.0 dBc against the
 model's -93.6 dBc (section 1.27). The model bench stops at slow_cold,
 where its static hold-loop step, in which no pre-reset comes to set the
 sink gates back, still moves 1.0 mV between 35 and 45 ns against the
@@ -759,7 +769,9 @@ bench's own 1 mV check, so that column is empty (signoff/pending).
 ====================================
 
 The loop and settle benches were run at the crossings on the circuit of
-this revision, with the core extracted (`signoff sim
+the revision before the clock generator's present pre-reset delay, which
+made the delay with a chain of 13 delay cells (Bhasel design failures,
+section 2.18), with the core extracted (`signoff sim
 crossings/crossings.toml loop settle` and, for fast_hot at 1.08 V,
 `signoff sim signoff/bhasel.toml loop settle --corner fast_hot --at
 vdd=1.08`, which runs the settle deck with 5 ns and with 1 ns edges). They
@@ -809,10 +821,11 @@ read 79.2 mV on that circuit (Bhasel design failures, section 2.10).
 
 The cm bench was run with 20 mismatch samples at fast_hot by `make
 mismatch`. The hold CM error ranged from -65.4 to -24.3 mV (sigma 10.7 mV,
-nominal -47.3 mV), and one sample of 20 lies outside the 60 mV limit,
-and mismatch samples at slow_cold exceed +60 mV as well. The
-locked row hold_cm_mismatch is judged at typical (worst of 20: +38.9 mV).
-The 300 samples at typical of the same target have not been run.
+nominal -47.3 mV), and one sample of 20 lies outside the 60 mV limit, and
+mismatch samples at slow_cold exceed +60 mV as well. The locked row
+hold_cm_mismatch is judged at typical (worst of 20 in the sign-off run of
+section 5: +30.3 mV). The 300 samples at typical of the same target have
+not been run.
 
 The padread bench was run once with 10 mismatch samples at slow_cold, by
 the command of `make padread-mismatch` (`signoff sim

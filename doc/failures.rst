@@ -951,9 +951,9 @@ The startup count compared each hold with a 12-hold mean that moved with
 the tone's 64-hold pattern, and read 10, 11 and 10 cycles at typical with
 24, 40 and 80 holds. Each hold is now compared with the hold at the same
 place of the pattern in the last 64 holds, and the final level is their
-mean. The record is 96 holds a rail, at a 0.5 ns step limit, which gave the
-same counts as 0.2 ns and V2 at cycle 10 within 0.1 mV in hand runs of the
-deck.
+mean. The record was 96 holds a rail (81 since section 2.18), at a 0.5 ns
+step limit, which gave the same counts as 0.2 ns and V2 at cycle 10 within
+0.1 mV in hand runs of the deck.
 
 2.14 Hold CM of the headroom bench
 ----------------------------------
@@ -1043,3 +1043,81 @@ removed, and the measurement fails if the hold still departs from the line
 by more than 20 uV. Read this way the circuit of section 1.31 gives 1.75,
 0.16 and 1.41 mV at typical, slow_cold and fast_hot (settle bench, signoff
 sim, extracted core), against 1 mV. The cause is in section 1.32.
+
+2.18 Sign-off run past the CI time limit
+----------------------------------------
+
+The whole sign-off run of the circuit with the split S6 (section 1.33) did
+not finish within the two hours that CI allows. Its clean-clone run on this
+machine had taken 105.7 minutes with other runs beside it, 90 of them in
+the spec group, where the whole-circuit decks cost 2 to 3.5 minutes per
+simulated microsecond. A profile of the first microsecond of the cm deck at
+typical (hand run of the flattened deck, one ngspice thread) spent 134 of
+its 148 s evaluating the devices, over 6350 time points, 1446 of them
+rejected.
+
+Much of that time went to the 13 delay cells that made ph1offd, the 5 ns
+late ph1off behind the end of pr and the start of ph2d. Each cell has four
+internal nodes, two behind 0.5 um channels that switch slowly, and the
+chain's 26 cell transitions a cycle each held the simulator to short steps:
+the microsecond took 24968 Newton iterations over 6350 time points with the
+chain, and 17404 over 4853 with the chain shorted in a copy of the deck.
+The delay is now one slow inverter into a 38 fF MIM capacitor behind the
+first delay cell, which stays as the unit load on ph1off so that the
+non-overlap gap is untouched. The same microsecond takes 18267 iterations
+over 4894 time points (82 s, hand run), and the clock generator alone, with
+its gate loads, gives the timing in the table below (hand runs).
+
+==========================  =============  =========  =======  ========
+Figure                      Delay          slow_cold  typical  fast_hot
+==========================  =============  =========  =======  ========
+pr ends after ph1 rises     chain          7.1 ns     5.2 ns   4.4 ns
+pr ends after ph1 rises     slow inverter  7.5 ns     5.4 ns   4.5 ns
+ph2d rises after ph2 rises  chain          5.1 ns     3.9 ns   3.4 ns
+ph2d rises after ph2 rises  slow inverter  5.2 ns     4.2 ns   4.2 ns
+Clock generator current     chain          25.2 uA    28.7 uA  33.7 uA
+Clock generator current     slow inverter  22.4 uA    25.3 uA  29.4 uA
+==========================  =============  =========  =======  ========
+
+Other ways to a faster deck were tried on the same microsecond and not
+taken. Shorting the four remaining delay cells of the non-overlap feedback
+and the ph1e lead as well saved 6 % of the iterations (107 against 121 s in
+a pair of runs made side by side), too little for the risk to the
+non-overlap gap and the ph1e lead, on which the sampling instant and THD
+depend. Simulator settings gave, on the chain's deck against its 148 s:
+KLU 141 s, method=trap 98 s, trtol=10 105 s, vntol=1e-5 129 s,
+abstol=1e-10 128 s, and chgtol=1e-13 stopped with a time step too small.
+Each would move every figure near the simulator's floor, so the sign-off
+keeps its settings. Of the time points left, about half are the step
+limits of the decks (0.5 ns in cm, offset and startup, 0.2 ns in tone,
+settle and padread, 0.1 ns in sumnode) and the rest gather within a few
+nanoseconds of each clock edge.
+
+The start-up bench, which runs two rails one after the other and is the
+last long bench that the sign-off starts, now records 81 holds a rail
+instead of 96. The measurement needs 80, and the 96-hold records of the
+clean-clone run of the split S6, cut to 80 holds, gave the same counts at
+every corner (8, 10 and 9 cycles) and final levels within 0.03 mV, as did
+the slow_cold record of the slow-inverter circuit (10 cycles, 48.93 mV).
+
+The clean-clone sign-off run of the slow-inverter circuit, with 96 holds a
+rail still, took 80.9 minutes on this machine, with one start-up bench run and two
+short profile runs beside it in its first half hour: 68.6
+minutes of spec group and 11.4 of faults. Under its load the cm runs took
+5 to 6.5 minutes, the tone runs 20 to 21, the settle runs 10.5 to 11 and
+the start-up runs 30.5 to 31, against 7.5 to 9, 26.5 to 28, 13 to 14 and
+36 to 39 in the run of the chain, which had other runs beside it. The
+start-up runs began 37.5 minutes into the spec group and ended it. Every
+row that held before held at each corner, with the figures of the
+datasheet's characteristics. THD at slow_cold read -83.5 dBc against -90.7
+dBc before (SINAD 78.8 against 87.7 dB), from one hold of the 64 that lies
+152 uV off the fitted tone where the others stay within 33 uV. signoff sim
+of the tone bench at slow_cold gave the same -83.5 dBc, and the same run of
+the chain's revision its -90.7 dBc, so each figure repeats for its
+netlist. Hand runs of the flattened slow-inverter deck gave -86.0 dBc with
+a 0.19 ns step limit, where that hold lies 25 uV off and another 80 uV,
+and -89.2 dBc at reltol 5e-4, with every hold within 50 uV. The scatter of
+the holds about the fitted tone, 32, 23 and 17 uV rms in those three runs
+against 11.5 uV on the chain's circuit, follows the simulator's steps and
+tolerance, so the slow_cold figure lies at the simulator's floor at reltol
+1e-3, 23 dB inside its limit.

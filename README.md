@@ -43,7 +43,7 @@ records.
 | cmfb | circuit/cmfb.spice | replica pair and switched-capacitor virtual-ground CMFB |
 | core | circuit/core.spice, layout/core.py | ota and cmfb, drawn as one layout cell |
 | switches | circuit/switches.spice | sampling, reset and hold switches, output pre-reset, C1, Cf, C2 |
-| clkgen | circuit/clkgen.spice | ph1, ph1e, ph2, complements, pre-reset pr and late ph2d from kit standard cells |
+| clkgen | circuit/clkgen.spice | ph1, ph1e, ph2, complements, pre-reset pr and late ph2d from kit standard cells, with a slow inverter into a MIM capacitor for the 5 ns pre-reset delay |
 | testmux | circuit/testmux.spice | outp, outn, tail or tail_ref onto the analog pad |
 | bhasel | circuit/bhasel.spice | top level |
 | bhasel_ctrl | rtl/bhasel_ctrl.sv, flow/ | test controller, taken through the stock OpenROAD flow |
@@ -67,38 +67,38 @@ signoff/pending with their best figure and reason.
 
 | Row | Limit | typical | slow_cold | fast_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| function_typical (dB) | at least 58 | 92.8 |  |  | extracted core | met |
-| function (dB) | at least 58 | 92.8 | 87.7 | 70.2 | extracted core | met |
-| thd (dBc) | at most -60 | -96.1 | -90.7 | -70.2 | extracted core | met |
-| settling (mV) | at most 1 | 0.16 | 0.61 | 0.45 | extracted core | met |
+| function_typical (dB) | at least 58 | 98.9 |  |  | extracted core | met |
+| function (dB) | at least 58 | 98.9 | 78.8 | 69.9 | extracted core | met |
+| thd (dBc) | at most -60 | -101.5 | -83.5 | -70.0 | extracted core | met |
+| settling (mV) | at most 1 | 0.16 | 0.61 | 0.46 | extracted core | met |
 | noise (uV) | at most 150 |  | 201.9 at 85 C |  | extracted core, estimate | pending |
-| hold_cm (mV) | -60 to 60 | 12.3 | 51.9 | -46.0 | extracted core | met |
+| hold_cm (mV) | -60 to 60 | 12.1 | 52.0 | -46.3 | extracted core | met |
 | hold_cm_mismatch (mV) | -60 to 60 | 30.3 (worst of 20) |  |  | extracted core | met |
-| pm_hold (deg) | at least 55 | 94.6 | 104.3 | 88.3 | extracted core | met |
-| offset (mV) | -15 to 15 | 9.194 (3 sigma of 20) |  |  | extracted core | met |
-| power (mW) | at most 1.2 | 1.197 |  |  | extracted core | met |
-| thd_typical (dBc) | at most -66 | -96.1 |  |  | extracted core | met, stretch |
+| pm_hold (deg) | at least 55 | 94.7 | 104.4 | 88.3 | extracted core | met |
+| offset (mV) | -15 to 15 | 9.139 (3 sigma of 20) |  |  | extracted core | met |
+| power (mW) | at most 1.2 | 1.192 |  |  | extracted core | met |
+| thd_typical (dBc) | at most -66 | -101.5 |  |  | extracted core | met, stretch |
 | model_sndr (dB) | at least 58 |  |  |  | model | not measured, stretch |
-| pm_reset (deg) | at least 45 | 97.6 | 107.9 | 86.6 | extracted core | met |
-| pm_cm (deg) | at least 45 | 67.8 | 71.5 | 64.2 | extracted core | met |
+| pm_reset (deg) | at least 45 | 97.7 | 108.0 | 86.6 | extracted core | met |
+| pm_cm (deg) | at least 45 | 68.3 | 71.8 | 64.6 | extracted core | met |
 | startup (cycles) | at most 10 | 8 | 10 | 9 | extracted core | met |
-| pad_reading (mV) | at most 1 | 0.0068 | 0.004 | 0.03 | extracted core | met |
+| pad_reading (mV) | at most 1 | 0.0055 | 0.004 | 0.031 | extracted core | met |
 | model_thd (dBc) | printed | -91.3 |  |  | model | printed, stretch |
 | logic_bench | at most 0 | 0 |  |  | Icarus | met |
 | logic_reset | at most 0 | 0 |  |  | Icarus | met |
 | flow_violations | at most 0 | 0 |  |  | routed controller | met |
 | flow_setup (ns) | at least 0 | 58.9 |  |  | routed controller | met |
 | flow_hold (ns) | at least 0 | 0.14 |  |  | routed controller | met |
-| startup_level (mV) | -60 to 60 | 10.8 | 49.0 | -43.4 | extracted core | met |
-| pm_reset_cm (deg) | at least 45 | 56.7 | 61.1 | 52.7 | extracted core | met |
+| startup_level (mV) | -60 to 60 | 10.8 | 48.9 | -43.4 | extracted core | met |
+| pm_reset_cm (deg) | at least 45 | 56.8 | 61.2 | 52.8 | extracted core | met |
 | headroom (mV) | at least 25 | 34.9 | 39.1 | -48.2 | schematic | pending |
 | headroom_vg75 (mV) | at least 50 |  |  | 4.152 | schematic | pending |
-| sumnode_reset (mV) | at least -100 | -49.8 | -15.6 | -82.4 | extracted core | met |
-| sumnode_hold (mV) | at least -150 | -127.9 | -119.3 | -133.3 | extracted core | met |
-| settling_fast_edge (mV) | at most 1 | 0.16 | 0.58 | 0.45 | extracted core | met |
+| sumnode_reset (mV) | at least -100 | -47.5 | -16.6 | -82.6 | extracted core | met |
+| sumnode_hold (mV) | at least -150 | -128.0 | -118.5 | -133.2 | extracted core | met |
+| settling_fast_edge (mV) | at most 1 | 0.16 | 0.57 | 0.46 | extracted core | met |
 | s1_resistance (ohm) | at most 20 |  |  |  | model | pending |
-| core_pm_hold (deg) | at least 55 | 94.7 | 105.3 | 82.4 | extracted core alone | met |
-| model_thd_agreement_db, goal (dB) | at most 3 | 4.756 |  |  | model against transistors | pending |
+| core_pm_hold (deg) | at least 55 | 94.7 | 105.4 | 82.5 | extracted core alone | met |
+| model_thd_agreement_db, goal (dB) | at most 3 | 10.1 |  |  | model against transistors | pending |
 
 <!-- end of results table -->
 
