@@ -1121,3 +1121,11 @@ the holds about the fitted tone, 32, 23 and 17 uV rms in those three runs
 against 11.5 uV on the chain's circuit, follows the simulator's steps and
 tolerance, so the slow_cold figure lies at the simulator's floor at reltol
 1e-3, 23 dB inside its limit.
+
+The clean-clone run of the 81-hold start-up bench took 80.7 minutes with
+nothing else running (68.7 minutes of spec group, 10.8 of faults). Its
+start-up runs took 26 to 26.5 minutes, but they began 42 minutes into the
+spec group, against 37.5 in the run before, because the same tone and cm
+runs took 3 to 5 % longer, so the run ended no sooner. Its figures equal
+those of the run before, the start-up counts of each rail included, with
+the final start-up levels within 0.013 mV.
