@@ -90,7 +90,7 @@ Xdrv2b  ph2b    p2                   vdd vss sg13g2_inv_2           $ 50 fF
 Xlate1  late1   ph1off               vdd vss sg13g2_dlygate4sd3_1   $ unit load on ph1off: the non-overlap gap never sees the slow inverter
 XMdan   dla     late1   vss vss sg13_lv_nmos w=0.3u l=3.2u          $ slow fall of dla: ph1offd rises about 4 ns into ph2
 XMdap   dla     late1   vdd vdd sg13_lv_pmos w=0.6u l=2.3u          $ slow rise of dla: ph1offd falls about 5 ns into ph1
-XCdla   dla     vss     cap_cmim w=5u l=5u                          $ about 40 fF timing capacitor
+XCdla   dla     vss     cap_cmim w=5u l=5u                          $ 38 fF timing capacitor
 XMdbn   dlb     dla     vss vss sg13_lv_nmos w=0.3u l=1u            $ long channels keep the crowbar current of
 XMdbp   dlb     dla     vdd vdd sg13_lv_pmos w=0.3u l=1u            $ the slow dla ramp small
 Xdlc    ph1offd dlb                  vdd vss sg13g2_buf_1           $ squares the edge for the two NAND gates

@@ -748,22 +748,23 @@ below.
 
 .. end of model table
 
-The sign-off run puts the model 10.1 dB above the transistor THD at
-typical (-91.3 against -101.5 dBc), where the transistor record is near
-the simulator's floor at reltol 1e-3. It read -96.1 dBc in the sign-off run
-of the revision before the clock generator's present delay, and whole runs
-of one revision have differed by up to 3 dB. On earlier revisions the model lay 4.2 dB below it (-91.4 against
--87.2 dBc). Runs of the sampling network alone showed why: the model's
-switch term is right in size, but the bottom-plate switch S2, which
-carries the tracking current and sets the sampling instant, adds a third
-harmonic of the same size at nearly the opposite phase, which the model
-lacks (Bhasel design failures, section 1.26). The goal of 3 dB between the
-model and the transistor THD at typical therefore stays open after three
-recorded attempts. At fast_hot the transistors give -70.0 dBc against the
-model's -93.6 dBc (section 1.27). The model bench stops at slow_cold,
-where its static hold-loop step, in which no pre-reset comes to set the
-sink gates back, still moves 1.0 mV between 35 and 45 ns against the
-bench's own 1 mV check, so that column is empty (signoff/pending).
+The sign-off run puts the model 10.1 dB above the transistor THD at typical
+(-91.3 against -101.5 dBc), where the transistor record is near the
+simulator's floor at reltol 1e-3. It read -96.1 dBc in the sign-off run of
+the revision before the clock generator's present delay, and whole runs of
+one revision have differed by up to 3 dB. On earlier revisions the model
+lay 4.2 dB below it (-91.4 against -87.2 dBc). Runs of the sampling network
+alone showed why: the model's switch term is right in size, but the
+bottom-plate switch S2, which carries the tracking current and sets the
+sampling instant, adds a third harmonic of the same size at nearly the
+opposite phase, which the model lacks (Bhasel design failures, section
+1.26). The goal of 3 dB between the model and the transistor THD at typical
+therefore stays open after three recorded attempts. At fast_hot the
+transistors give -70.0 dBc against the model's -93.6 dBc (section 1.27).
+The model bench stops at slow_cold, where its static hold-loop step, in
+which no pre-reset comes to set the sink gates back, still moves 1.0 mV
+between 35 and 45 ns against the bench's own 1 mV check, so that column is
+empty (signoff/pending).
 
 8. Crossings and mismatch outside CI
 ====================================
